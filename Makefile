@@ -5,8 +5,10 @@
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS   := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: setup osc coil coil-check pytest check
+.PHONY: setup osc layout crossings coil coil-check pytest check
 
 # ---------------------------------------------------------------- set-up
 
@@ -19,6 +21,21 @@ setup:
 
 osc: setup
 	$(SIGNOFF) sim signoff/ossra.toml osc --corner tt
+
+# ---------------------------------------------------------------- layout
+
+# Each script draws one block from the kit's generators and writes its GDS.
+layout: $(BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout && rm -f $@
+	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+# ---------------------------------------------------------------- crossings, outside CI
+
+crossings: setup layout
+	$(PYTHON) sweeps/crossings.py
 
 # ---------------------------------------------------------------- coil
 
@@ -34,7 +51,7 @@ coil-check:
 pytest:
 	$(PYTHON) -m pytest -q
 
-check: setup coil-check pytest
+check: setup layout coil-check pytest
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

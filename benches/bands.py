@@ -2,7 +2,9 @@
 # bands.py    band coverage over eight codes and the control range
 # ----------------------------------------------------------------------
 
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -12,17 +14,24 @@ CODES = range(8)
 CONTROL = (0.3, 1.5)    # V; frequency falls as vctrl rises
 
 
+def band_run(point, header, netlist, base):
+    code, vctrl = point
+    return whole.steady_state(base / f"code{code}_{vctrl:.1f}", header, netlist, code=code, vctrl=vctrl,
+                              save=("tank", "top", "vddpin", "gate", "iref", "vctrl"),
+                              window=whole.SHORT_WINDOW, stop=50e-9)
+
+
 def main():
     header, netlist, base = whole.signoff_paths()
-    runs = {}
-    for code in CODES:
-        for vctrl in CONTROL:
-            figures = whole.steady_state(base / f"code{code}_{vctrl:.1f}", header, netlist, code=code, vctrl=vctrl,
-                                         save=("tank", "top", "vddpin", "gate", "iref", "vctrl"),
-                                         window=whole.SHORT_WINDOW, stop=50e-9)
-            runs[code, vctrl] = figures
-            print(f"code {code} vctrl {vctrl:.1f} V: {figures['f_mhz']:.3f} MHz, "
-                  f"gate error {figures['tail_gate_error_mv']:.3f} mV, ripple {figures['vctrl_ripple_mv']:.2f} mV")
+
+    # Each run has its own folder and one ngspice thread, so the sixteen runs go to parallel workers.
+    points = [(code, vctrl) for code in CODES for vctrl in CONTROL]
+    with ThreadPoolExecutor(max_workers=min(len(points), os.cpu_count() or 1)) as pool:
+        results = list(pool.map(lambda point: band_run(point, header, netlist, base), points))
+    runs = dict(zip(points, results))
+    for (code, vctrl), figures in runs.items():
+        print(f"code {code} vctrl {vctrl:.1f} V: {figures['f_mhz']:.3f} MHz, "
+              f"gate error {figures['tail_gate_error_mv']:.3f} mV, ripple {figures['vctrl_ripple_mv']:.2f} mV")
 
     # a set bit lowers frequency, so code k+1 sits below code k
     low, high = CONTROL[1], CONTROL[0]

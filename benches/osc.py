@@ -12,25 +12,44 @@ STARTUP_STOP = 320e-9
 ENABLE_AT = 5e-9
 SETTLED = 0.9           # share of the steady swing that counts as started
 MINIMUM_SWING = 0.2     # V, least steady swing for which t90 is printed
+DUTY_WINDOW = 5e-9      # s, windows in which the outputs' duty cycle is judged after enable
+DUTY_BOUNDS = (0.4, 0.6)
 
 
 def startup(base, header, netlist, swing):
-    setting = whole.Setting(stop=STARTUP_STOP, enable_at=ENABLE_AT, save=["tank", "en"])
+    setting = whole.Setting(stop=STARTUP_STOP, enable_at=ENABLE_AT, save=["tank", "en", "outp", "outn", "vddpin"])
     waves, vdd = whole.transient(base / "startup", setting, header, netlist)
     if swing < MINIMUM_SWING:
         print(f"startup: steady swing {swing * 1e3:.0f} mV is under {MINIMUM_SWING * 1e3:.0f} mV")
         return {}
+    figures = {}
     delay = whole.start_time(waves.time, waves["tank"], waves["en"], vdd, swing, share=SETTLED)
     if delay is None:
         print(f"startup: the swing did not reach {SETTLED:.0%} of {swing * 1e3:.0f} mV and hold it to the end")
-        return {}
-    return {"t90_ns": delay * 1e9}
+    else:
+        figures["t90_ns"] = delay * 1e9
+
+    # The buffer's first gate is AC-coupled, so enable steps the tank's mean onto it and the feedback
+    # resistor carries it back to the trip point. The outputs count as settled once every window's duty
+    # cycle stays in bounds to the end of the run.
+    half = waves["vddpin"][-1] / 2
+    try:
+        settled = max(whole.meter.duty_settled(waves.time, waves[side], half, ENABLE_AT, DUTY_WINDOW, *DUTY_BOUNDS)
+                      for side in ("outp", "outn"))
+    except whole.meter.MeterError as error:
+        print(f"startup: buffer outputs did not settle: {error}")
+        return figures
+    figures["buffer_settle_ns"] = (settled - ENABLE_AT) * 1e9
+    return figures
 
 
 def main():
     header, netlist, base = whole.signoff_paths()
     figures = whole.steady_state(base / "code4", header, netlist)
     figures |= startup(base, header, netlist, figures["tank_mv"] / 1e3)
+    idle = whole.standby(base / "standby", whole.Setting(), header, netlist)
+    figures["idd_standby_ua"] = idle["op_idd"] * 1e6
+    figures["buffer_standby_ua"] = idle["op_ibuf"] * 1e6
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

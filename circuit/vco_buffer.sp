@@ -4,17 +4,39 @@
 
 .subckt vco_buffer vdd vss tp tn outp outn
 
-* first stage, DC-coupled from the tank
-* equal widths put the trip point near the tank common mode (0.7 to 0.9 V), below vdd/2
-* 2 um a side keeps the input near 7 fF, about 0.5% of a side's tank capacitance, because
-* this capacitance moves with vdd and shows up as pushing
-xs1pn mp tp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1pp mp tp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1nn mn tn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1np mn tn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---------------------------------------------------------------- coupling
+* The tank's common mode moves by over 0.2 V across the corners, so the first
+* stage is AC-coupled and holds its own trip point through a feedback resistor.
+* 5.4 um, 62 fF: most of the swing reaches the gate over its 10 fF, and the
+* tank sees about 9 fF in series
+xcoupp tp gatep sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xcoupn tn gaten sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 
-* second stage, drives the divider input (20 fF a side)
-* 6/12 um: a fanout of about four from the first stage, full swing at ss and 1.71 V
+* ---------------------------------------------------------------- first stage
+* 2/4 um: the same ratio as the second stage, so both trip at one level and
+* the duty cycle stays near half
+xs1pn mp gatep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1pp mp gatep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs1nn mn gaten vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1np mn gaten vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---------------------------------------------------------------- feedback bias
+* 5 x 30 um of 0.35 um poly, about 150 kOhm a side: the large-signal coupling
+* corner sits near 20 MHz, a hundred times under the carrier, and the load on
+* the tank is over 200 times its 560 ohm
+xfbp1 mp    fbp1  vss sky130_fd_pr__res_high_po w=0.35 l=30
+xfbp2 fbp1  fbp2  vss sky130_fd_pr__res_high_po w=0.35 l=30
+xfbp3 fbp2  fbp3  vss sky130_fd_pr__res_high_po w=0.35 l=30
+xfbp4 fbp3  fbp4  vss sky130_fd_pr__res_high_po w=0.35 l=30
+xfbp5 fbp4  gatep vss sky130_fd_pr__res_high_po w=0.35 l=30
+xfbn1 mn    fbn1  vss sky130_fd_pr__res_high_po w=0.35 l=30
+xfbn2 fbn1  fbn2  vss sky130_fd_pr__res_high_po w=0.35 l=30
+xfbn3 fbn2  fbn3  vss sky130_fd_pr__res_high_po w=0.35 l=30
+xfbn4 fbn3  fbn4  vss sky130_fd_pr__res_high_po w=0.35 l=30
+xfbn5 fbn4  gaten vss sky130_fd_pr__res_high_po w=0.35 l=30
+
+* ---------------------------------------------------------------- second stage
+* 6/12 um drives the divider input (20 fF a side) rail to rail at ss and 1.71 V
 xs2pn outp mp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs2pp outp mp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xs2nn outn mn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -118,6 +118,58 @@ def frequency(time, volts, start=0.0, min_cycles=50):
     return cycles / (crossings[-1] - crossings[0])
 
 
+# ---------------------------------------------------------------- duty cycle and settling
+
+def _checked_window(time, volts, first, last):
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or time.size != volts.size or time.size < 2:
+        raise MeterError("time and voltage must be one-dimensional and of one length, two samples at least")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise MeterError("time or voltage holds NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise MeterError("time does not increase strictly")
+    if not (time[0] <= first < last <= time[-1]):
+        raise MeterError(f"window {first:g} to {last:g} s is empty or outside the data")
+    return time, volts
+
+
+def duty_cycle(time, volts, threshold, first, last):
+    """Share of the window from first to last in which volts lies above threshold, with linear interpolation."""
+    time, volts = _checked_window(time, volts, first, last)
+    grid = np.concatenate(([first], time[(time > first) & (time < last)], [last]))
+    above = np.interp(grid, time, volts) - threshold
+    start, end = above[:-1], above[1:]
+    spans = np.diff(grid)
+
+    # share of each interval above the threshold
+    share = np.where(start > 0, 1.0, 0.0)
+    share = np.where((start > 0) == (end > 0), share, 0.0)
+    crossing = (start > 0) != (end > 0)
+    where = -start[crossing] / (end[crossing] - start[crossing])
+    share[crossing] = np.where(end[crossing] > 0, 1 - where, where)
+    return float(np.sum(share * spans) / (last - first))
+
+
+def duty_settled(time, volts, threshold, start, span, low, high):
+    """Earliest time after start from which every window of length span holds a duty cycle from low to high.
+
+    Windows are laid from start to the end of the data; a window left over at the end that is shorter than
+    span is not judged.
+    """
+    time, volts = _checked_window(time, volts, start, time[-1])
+    if not (span > 0 and 0 <= low < high <= 1):
+        raise MeterError("span must be positive and the bounds ordered shares")
+    edges = start + span * np.arange(int((time[-1] - start) / span) + 1)
+    if edges.size < 2:
+        raise MeterError(f"no whole window of {span:g} s after {start:g} s")
+    duties = np.array([duty_cycle(time, volts, threshold, first, last) for first, last in zip(edges, edges[1:])])
+    outside = np.nonzero((duties < low) | (duties > high))[0]
+    if outside.size and outside[-1] == duties.size - 1:
+        raise MeterError(f"duty cycle {duties[-1]:.1%} in the last window is outside {low:.0%} to {high:.0%}")
+    return float(edges[outside[-1] + 1]) if outside.size else float(start)
+
+
 # ---------------------------------------------------------------- command line
 
 def main(argv=None):

@@ -6,7 +6,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -45,6 +45,8 @@ class Setting:
     stop: float = 100e-9
     step: float = STEP
     enable_at: float | None = None
+    supply_step: float = 0.0
+    step_at: float | None = None
     save: list = field(default_factory=lambda: ["tank", "out", "isup", "top", "vddpin", "gate", "iref", "en"])
 
 
@@ -84,7 +86,7 @@ def deck(setting, header, netlist):
         f'.include "{netlist}"',
         f'.include "{ROOT}/circuit/ossra_vco.sp"',
         "",
-        f"vsup sup 0 {vdd}",
+        supply_source(vdd, setting),
         f"rsup sup vdd {SUPPLY_SOURCE}",
         f"isink iref 0 {IREF}",
         f"vctl ctl 0 {setting.vctrl}",
@@ -115,6 +117,19 @@ def deck(setting, header, netlist):
     return lines, vdd
 
 
+# The buffer is never drawn, so its devices keep their schematic names; its supply current is
+# the sum of its pfets' drain currents.
+BUFFER_PFETS = ("xs1pp", "xs1np", "xs2pp", "xs2np")
+BUFFER_CURRENT = " + ".join(f"abs(@m.xdut.xbuf.{name}.msky130_fd_pr__pfet_01v8[id])" for name in BUFFER_PFETS)
+
+
+def supply_source(vdd, setting):
+    if setting.step_at is None:
+        return f"vsup sup 0 {vdd}"
+    start = setting.step_at - EDGE / 2
+    return f"vsup sup 0 pwl(0 {vdd} {start:.6e} {vdd} {start + EDGE:.6e} {vdd + setting.supply_step})"
+
+
 VECTORS = {
     "tank": "v(xdut.tp)-v(xdut.tn)",
     "out": "v(outp)-v(outn)",
@@ -125,11 +140,14 @@ VECTORS = {
     "iref": "v(iref)",
     "en": "v(en)",
     "vctrl": "v(vctrl)",
+    "outp": "v(outp)",
+    "outn": "v(outn)",
+    "ibuf": BUFFER_CURRENT,
 }
 
 
 def control(setting, names):
-    saves = " ".join(sorted({node for name in names for node in re.findall(r"[vi]\([^)]*\)", VECTORS[name])}))
+    saves = " ".join(sorted({node for name in names for node in re.findall(r"[vi]\([^)]*\)|@[\w.]+\[\w+\]", VECTORS[name])}))
     lets = [f"let w_{name} = {VECTORS[name]}" for name in names]
     return [
         ".control",
@@ -185,6 +203,20 @@ def operating_point(folder, setting, header, netlist):
     values = {name: float(value) for name, value in re.findall(r"^(op_\w+) = (\S+)", log, re.M)}
     if len(values) != 4:
         raise RunError(f"operating point in {folder} printed {sorted(values)}")
+    return values
+
+
+def standby(folder, setting, header, netlist):
+    """Supply current and the buffer's share of it at the operating point with en low."""
+    lines, vdd = deck(replace(setting, enable_at=1.0), header, netlist)
+    text = "\n".join(lines + [
+        ".control", "set num_threads=1", "op",
+        "let idd = -i(vsup)", f"let ibuf = {BUFFER_CURRENT}",
+        'echo "op_idd = $&idd"', 'echo "op_ibuf = $&ibuf"', "echo run_done = 1", ".endc", ".end"])
+    log = run_ngspice(folder, text)
+    values = {name: float(value) for name, value in re.findall(r"^(op_\w+) = (\S+)", log, re.M)}
+    if len(values) != 2:
+        raise RunError(f"standby operating point in {folder} printed {sorted(values)}")
     return values
 
 
@@ -255,6 +287,29 @@ def start_time(time, tank, enable, vdd, swing, share=0.9, hold=1e-9):
     return reached[0] - enabled
 
 
+def output_levels(waves, first, last, name):
+    """Each buffer output's levels as shares of the supply pin and its duty cycle at mid-supply, worst side first."""
+    inside = (waves.time >= first) & (waves.time <= last)
+    supply = cycle_mean(waves.time, waves["vddpin"], first, last)
+    sides = {}
+    for side in ("outp", "outn"):
+        volts = waves[side]
+        try:
+            duty = meter.duty_cycle(waves.time, volts, supply / 2, first, last)
+        except meter.MeterError as error:
+            raise RunError(f"duty cycle of {side}: {error}") from None
+        sides[side] = (np.min(volts[inside]) / supply, np.max(volts[inside]) / supply, duty)
+    worst = sorted(sides, key=lambda side: -abs(sides[side][2] - 0.5))
+    for side in worst:
+        low, high, duty = sides[side]
+        print(f"{name}: {side} from {low:.1%} to {high:.1%} of vdd, {duty:.1%} above mid-supply")
+    return {
+        "out_low_pct": max(low for low, _, _ in sides.values()) * 100,
+        "out_high_pct": min(high for _, high, _ in sides.values()) * 100,
+        "duty_pct": sides[worst[0]][2] * 100,
+    }
+
+
 # ---------------------------------------------------------------- steady state
 
 WINDOW = 40e-9          # settled window starts here, 60 ns long by default
@@ -263,9 +318,8 @@ PRESET_STOP = 30e-9     # preset run, for the mean of top
 GATE_LIMIT = 1e-3       # V, cycle-average tail gate against the reference gate
 
 
-def steady_state(folder, header, netlist, save=("tank", "out", "isup", "top", "vddpin", "gate", "iref"),
-                 window=WINDOW, stop=100e-9, **conditions):
-    """A settled whole-circuit run: frequency, swing, current and the tail's state over whole cycles."""
+def settled_start(folder, header, netlist, **conditions):
+    """Initial conditions for a run that starts in steady oscillation: tank common mode, top and tail gate."""
     point = operating_point(folder / "op", Setting(**conditions), header, netlist)
 
     # preset runs
@@ -284,26 +338,33 @@ def steady_state(folder, header, netlist, save=("tank", "out", "isup", "top", "v
     first, last = whole_cycles(waves, PRESET_STOP / 2, minimum=10)
     kick = cycle_mean(waves.time, waves["gate"] - waves["iref"], first, last)
     print(f"{folder.name}: started from top {top:.6f} V and the tail gate {-kick * 1e3:+.3f} mV off its operating point")
+    return {"common_mode": point["op_cm"], "top_ic": top, "gate_ic": point["op_gate"] - kick}
+
+
+def steady_state(folder, header, netlist, save=("tank", "out", "outp", "outn", "isup", "top", "vddpin", "gate", "iref"),
+                 window=WINDOW, stop=100e-9, **conditions):
+    """A settled whole-circuit run: frequency, swing, current and the tail's state over whole cycles."""
+    start = settled_start(folder, header, netlist, **conditions)
 
     # measured run
     # Where the gate is still off by more than half the limit, the run is repeated once with the preset
     # corrected by the error it left, because the kick at the slow corners spreads over the slower start.
-    gate = point["op_gate"] - kick
     for attempt in range(2):
-        setting = Setting(common_mode=point["op_cm"], top_ic=top, gate_ic=gate, stop=stop,
-                          save=list(dict.fromkeys(["tank", "gate", "iref", *save])), **conditions)
+        setting = Setting(stop=stop, save=list(dict.fromkeys(["tank", "gate", "iref", *save])), **start, **conditions)
         waves, vdd = transient(folder / f"steady{attempt or ''}", setting, header, netlist)
         first, last = whole_cycles(waves, window)
         error = cycle_mean(waves.time, waves["gate"] - waves["iref"], first, last)
         if abs(error) <= GATE_LIMIT / 2 or attempt == 1:
             break
-        gate -= error
-        print(f"{folder.name}: tail gate {error * 1e3:+.3f} mV off in the window, preset moved to {gate:.6f} V")
+        start["gate_ic"] -= error
+        print(f"{folder.name}: tail gate {error * 1e3:+.3f} mV off in the window, preset moved to {start['gate_ic']:.6f} V")
 
     inside = (waves.time >= first) & (waves.time <= last)
     figures = {"f_mhz": tank_frequency(waves, window) / 1e6, "tank_mv": 0.5 * np.ptp(waves["tank"][inside]) * 1e3}
     if "out" in setting.save:
         figures["vout_mv"] = 0.5 * np.ptp(waves["out"][inside]) * 1e3
+    if "outp" in setting.save:
+        figures |= output_levels(waves, first, last, folder.name)
     if "isup" in setting.save:
         figures["idd_ma"] = cycle_mean(waves.time, waves["isup"], first, last) * 1e3
     if "top" in setting.save:

@@ -10,6 +10,8 @@ import numpy as np
 import pytest
 
 from ossra.meter import MeterError, frequency, read_wrdata, rising_crossings
+from ossra.meter import duty_cycle as meter_duty
+from ossra.meter import duty_settled as meter_duty_settled
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -159,3 +161,68 @@ def test_command_fails_on_garbled_file():
     assert result.returncode != 0
     assert "not finite" in result.stderr
     assert result.stdout == ""
+
+
+# ---------------------------------------------------------------- duty cycle
+
+def test_duty_of_lifted_sine():
+    # above zero for 1/2 + asin(0.5)/pi of each period, two thirds
+    time = uneven_grid(60 / CARRIER)
+    volts = np.sin(2 * np.pi * CARRIER * time) + 0.5
+    first, last = 5 / CARRIER, 55 / CARRIER
+    assert abs(meter_duty(time, volts, 0.0, first, last) - 2 / 3) < 1e-3
+    assert abs(meter_duty(time, -volts, 0.0, first, last) - 1 / 3) < 1e-3
+
+
+def test_duty_of_pulse_train_against_threshold():
+    # 30% high pulses of 0 to 1.8 V with 20 ps edges, read at mid-supply
+    period = 1 / CARRIER
+    time = np.linspace(0, 40 * period, 40001)
+    phase = (time / period) % 1
+    volts = 1.8 * np.clip(np.minimum(phase / 0.05, (0.3 - phase) / 0.05 + 1), 0, 1)
+    volts[phase > 0.35] = 0.0
+    duty = meter_duty(time, volts, 0.9, 2 * period, 38 * period)
+    assert abs(duty - 0.3) < 0.002
+
+
+def test_duty_refuses_bad_window_and_nan():
+    time = uneven_grid(10 / CARRIER)
+    volts = np.sin(2 * np.pi * CARRIER * time)
+    with pytest.raises(MeterError):
+        meter_duty(time, volts, 0.0, time[-1], time[0])
+    with pytest.raises(MeterError):
+        meter_duty(time, volts, 0.0, 0.0, 2 * time[-1])
+    volts[5] = np.nan
+    with pytest.raises(MeterError):
+        meter_duty(time, volts, 0.0, time[1], time[-2])
+
+
+# ---------------------------------------------------------------- duty settling
+
+def duty_stepping_wave(change_at, before, after, stop=200e-9):
+    """Square wave at the carrier whose duty cycle steps from before to after at change_at."""
+    time = uneven_grid(stop)
+    phase = (time * CARRIER) % 1
+    duty = np.where(time < change_at, before, after)
+    return time, np.where(phase < duty, 1.8, 0.0)
+
+
+def test_duty_settles_after_change():
+    time, volts = duty_stepping_wave(100e-9, 0.2, 0.5)
+    settled = meter_duty_settled(time, volts, 0.9, 5e-9, 5e-9, 0.4, 0.6)
+    assert 100e-9 <= settled <= 106e-9
+
+
+def test_duty_settled_from_start_and_inverted():
+    time, volts = duty_stepping_wave(100e-9, 0.45, 0.55)
+    assert meter_duty_settled(time, volts, 0.9, 5e-9, 5e-9, 0.4, 0.6) == 5e-9
+    time, volts = duty_stepping_wave(100e-9, 0.7, 0.5)
+    assert 100e-9 <= meter_duty_settled(time, 1.8 - volts, 0.9, 5e-9, 5e-9, 0.4, 0.6) <= 106e-9
+
+
+def test_duty_never_settled_fails():
+    time, volts = duty_stepping_wave(100e-9, 0.5, 0.25)
+    with pytest.raises(MeterError):
+        meter_duty_settled(time, volts, 0.9, 5e-9, 5e-9, 0.4, 0.6)
+    with pytest.raises(MeterError):
+        meter_duty_settled(time, volts, 0.9, 5e-9, 500e-9, 0.4, 0.6)

@@ -6,9 +6,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from ossra.pushing import PushingError, mhz_per_v
+from ossra.pushing import PushingError, mhz_per_v, step_response
 
 ROOT = Path(__file__).parent.parent
 
@@ -63,3 +64,44 @@ def test_command_fails_on_bad_point(bad):
 
 def test_command_fails_on_one_point():
     assert run_pushing("1.80=2442.00").returncode != 0
+
+
+# ---------------------------------------------------------------- supply step
+
+def chirp(settled, late, early_peak, step_at=50e-9, stop=120e-9, seed=5):
+    """Phase of a tone that holds `settled` Hz, jumps by early_peak at the step, and decays to `late` within 10 ns."""
+    rng = np.random.default_rng(seed)
+    time = np.concatenate(([0.0], np.cumsum(rng.uniform(2e-12, 4e-12, int(stop / 2e-12)))))
+    time = time[time <= stop]
+    after = np.clip(time - step_at, 0, None)
+    hertz = settled + np.where(time >= step_at, (late - settled) + (early_peak - (late - settled)) * np.exp(-after / 2e-9), 0)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (hertz[1:] + hertz[:-1]) * np.diff(time))))
+    return time, np.sin(phase + 0.3)
+
+
+def test_step_change_sign_and_scale():
+    time, volts = chirp(2.442e9, 2.442e9 - 1.0e6, -4e6)
+    figures = step_response(time, volts, 50e-9, 0.05)
+    assert abs(figures["change_mhz"] + 1.0) < 0.05
+    assert abs(figures["mhz_per_v"] - 20.0) < 1.0
+    assert -4.2 < figures["peak_mhz"] < -2.5
+
+
+def test_step_rising_frequency_reads_positive():
+    time, volts = chirp(2.442e9, 2.442e9 + 0.5e6, 2e6)
+    figures = step_response(time, volts, 50e-9, -0.05)
+    assert abs(figures["change_mhz"] - 0.5) < 0.05
+    assert abs(figures["mhz_per_v"] - 10.0) < 1.0
+    assert figures["peak_mhz"] > 1.0
+
+
+def test_step_refuses_short_wave_and_zero_step():
+    time, volts = chirp(2.442e9, 2.442e9, 0, stop=90e-9)
+    with pytest.raises(PushingError):
+        step_response(time, volts, 50e-9, 0.05)
+    time, volts = chirp(2.442e9, 2.442e9, 0)
+    with pytest.raises(PushingError):
+        step_response(time, volts, 50e-9, 0.0)
+    volts[100] = np.nan
+    with pytest.raises(PushingError):
+        step_response(time, volts, 50e-9, 0.05)
