@@ -8,7 +8,7 @@ xpair   vdd vss top tp tn en        vco_pair
 xvar    tp tn vctrl vss             vco_varactor
 xbank   tp tn b0 b1 b2 vss          vco_bank
 xtail   vdd vss iref top            vco_tail
-xbuf    vdd vss tp tn outp outn     vco_buffer
+xbuf    vdd vss en tp tn outp outn  vco_buffer
 xcoil   tp tn vss                   coil
 
 * routing loads

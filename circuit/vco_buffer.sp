@@ -2,7 +2,7 @@
 * vco_buffer.sp    differential two-stage inverter output buffer
 * ----------------------------------------------------------------------
 
-.subckt vco_buffer vdd vss tp tn outp outn
+.subckt vco_buffer vdd vss en tp tn outp outn
 
 * ---------------------------------------------------------------- coupling
 * The tank's common mode moves by over 0.2 V across the corners, so the first
@@ -34,6 +34,15 @@ xfbn2 fbn1  fbn2  vss sky130_fd_pr__res_high_po w=0.35 l=30
 xfbn3 fbn2  fbn3  vss sky130_fd_pr__res_high_po w=0.35 l=30
 xfbn4 fbn3  fbn4  vss sky130_fd_pr__res_high_po w=0.35 l=30
 xfbn5 fbn4  gaten vss sky130_fd_pr__res_high_po w=0.35 l=30
+
+* ---------------------------------------------------------------- standby
+* With en low the first gates are pulled to vss, so the first stages sit high
+* and the second low, and no stage rests at its trip point drawing current.
+* Minimum size: the pull-down holds against 12 uA through the feedback resistor
+xstbn enb   en  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstbp enb   en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoffp gatep enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffn gaten enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------- second stage
 * 6/12 um drives the divider input (20 fF a side) rail to rail at ss and 1.71 V

@@ -119,7 +119,7 @@ def deck(setting, header, netlist):
 
 # The buffer is never drawn, so its devices keep their schematic names; its supply current is
 # the sum of its pfets' drain currents.
-BUFFER_PFETS = ("xs1pp", "xs1np", "xs2pp", "xs2np")
+BUFFER_PFETS = ("xstbp", "xs1pp", "xs1np", "xs2pp", "xs2np")
 BUFFER_CURRENT = " + ".join(f"abs(@m.xdut.xbuf.{name}.msky130_fd_pr__pfet_01v8[id])" for name in BUFFER_PFETS)
 
 
