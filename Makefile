@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS   := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: setup osc layout crossings coil coil-check pytest check
+.PHONY: setup osc layout extract crossings coil coil-check pytest check
 
 # ---------------------------------------------------------------- set-up
 
@@ -32,9 +32,19 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
+# Whole-circuit runs take each block's own netlist, made from Magic's with the fingers of
+# each device merged, and its tank and tail gate nodes must keep Magic's capacitance.
+extract: $(BLOCKS:%=build/merged/%.spice)
+	$(PYTHON) -m ossra.capcheck $(BLOCKS)
+
+build/merged/%.spice: build/layout/%.gds signoff/%.toml
+	@mkdir -p build/merged
+	$(SIGNOFF) extract signoff/$*.toml $* > build/layout/$*.extract.log 2>&1 || { tail -20 build/layout/$*.extract.log; exit 1; }
+	$(PYTHON) -m ossra.merge build/extracted/$*.spice $@
+
 # ---------------------------------------------------------------- crossings, outside CI
 
-crossings: setup layout
+crossings: setup extract
 	$(PYTHON) sweeps/crossings.py
 
 # ---------------------------------------------------------------- coil
@@ -51,7 +61,7 @@ coil-check:
 pytest:
 	$(PYTHON) -m pytest -q
 
-check: setup layout coil-check pytest
+check: setup extract coil-check pytest
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

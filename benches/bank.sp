@@ -12,36 +12,42 @@ vco_bank unit and plate bias bench
 .param rise        = 1n
 
 * ---------------------------------------------------------------- bits
-* Logic drivers of 1 kOhm output resistance
+* Logic drivers of 1 kOhm output resistance, one for each bit of each bank
 vhigh bit_high 0 dc {vdd}
-rbit_on   bit_high bit_on  1k
-rbit_lsb  bit_high lsb_b0  1k
-rbit_off  0        bit_off 1k
+rset_b0   bit_high set_b0   1k
+rset_b1   0        set_b1   1k
+rset_b2   0        set_b2   1k
+rfull_b0  bit_high full_b0  1k
+rfull_b1  bit_high full_b1  1k
+rfull_b2  bit_high full_b2  1k
 
 * ---------------------------------------------------------------- steady drive
-* One unit with its bit set and one with it clear, each side driven through 1 ohm
-vdrive_p_on  drive_p_on  0 dc {common_mode} sin({common_mode} {amplitude} {frequency})
-vdrive_n_on  drive_n_on  0 dc {common_mode} sin({common_mode} {-amplitude} {frequency})
-vdrive_p_off drive_p_off 0 dc {common_mode} sin({common_mode} {amplitude} {frequency})
-vdrive_n_off drive_n_off 0 dc {common_mode} sin({common_mode} {-amplitude} {frequency})
-rdrive_p_on  drive_p_on  p_on  1
-rdrive_n_on  drive_n_on  n_on  1
-rdrive_p_off drive_p_off p_off 1
-rdrive_n_off drive_n_off n_off 1
+* Banks at codes 1 and 7, each side driven through 1 ohm
+vdrive_p_set   drive_p_set   0 dc {common_mode} sin({common_mode} {amplitude} {frequency})
+vdrive_n_set   drive_n_set   0 dc {common_mode} sin({common_mode} {-amplitude} {frequency})
+vdrive_p_full  drive_p_full  0 dc {common_mode} sin({common_mode} {amplitude} {frequency})
+vdrive_n_full  drive_n_full  0 dc {common_mode} sin({common_mode} {-amplitude} {frequency})
+rdrive_p_set   drive_p_set   p_set   1
+rdrive_n_set   drive_n_set   n_set   1
+rdrive_p_full  drive_p_full  p_full  1
+rdrive_n_full  drive_n_full  n_full  1
 
-xunit_on  p_on  n_on  bit_on  0 vco_bank_unit
-xunit_off p_off n_off bit_off 0 vco_bank_unit
+xset   p_set   n_set   set_b0   set_b1   set_b2   0 vco_bank
+xfull  p_full  n_full  full_b0  full_b1  full_b2  0 vco_bank
 
 * ---------------------------------------------------------------- enable edge
 * The tank waits at the standby level with no swing, then moves to the common
-* mode as the swing ramps in over the rise time
+* mode as the swing ramps in over the rise time. Every bit is clear, so once
+* settled this bank is also the code 0 load. The plates probed are those of
+* the bit 0 unit, because the extracted netlist names no other unit's nets.
 bedge_p drive_e_p 0 v = {standby} + ({common_mode} - {standby}) * min(max((time - {edge}) / {rise}, 0), 1)
 + + {amplitude} * min(max((time - {edge}) / {rise}, 0), 1) * sin(2 * pi * {frequency} * time)
 bedge_n drive_e_n 0 v = {standby} + ({common_mode} - {standby}) * min(max((time - {edge}) / {rise}, 0), 1)
 + - {amplitude} * min(max((time - {edge}) / {rise}, 0), 1) * sin(2 * pi * {frequency} * time)
-rdrive_p_edge drive_e_p e_p 1
-rdrive_n_edge drive_e_n e_n 1
-xdut e_p e_n lsb_b0 0 0 0 vco_bank
+vdrive_p_clear drive_e_sense drive_e_p dc 0
+rdrive_p_edge  drive_e_sense p_clear 1
+rdrive_n_edge  drive_e_n     n_clear 1
+xdut p_clear n_clear 0 0 0 0 vco_bank
 
 * ---------------------------------------------------------------- reference load
 * An ideal 100 fF with 10 kOhm in parallel, read by the same arithmetic, so
@@ -53,11 +59,12 @@ rref p_ref 0 10k
 
 .control
 set num_threads=1
-save v(p_on) i(vdrive_p_on) v(p_off) i(vdrive_p_off) v(p_ref) i(vdrive_p_ref)
-+ v(xdut.xunit0.plate_a) v(xdut.xunit1a.plate_a) v(xdut.xunit1a.plate_b)
+save v(p_set) i(vdrive_p_set) v(p_clear) i(vdrive_p_clear) v(p_full) i(vdrive_p_full)
++ v(p_ref) i(vdrive_p_ref)
++ v(xset.xunit0.plate_a) v(xdut.xunit0.plate_a) v(xdut.xunit0.plate_b)
 
 * the drive's frequency, read back from the source
-let sine_terms = @vdrive_p_on[sin]
+let sine_terms = @vdrive_p_set[sin]
 let frequency = sine_terms[2]
 let omega = 2 * pi * frequency
 let step = 1 / (400 * frequency)
@@ -65,7 +72,7 @@ let stop = 253 / frequency
 
 * 253 periods at 400 points a period; the last 16 are measured
 tran $&step $&stop 0 $&step
-linearize v(p_on) i(vdrive_p_on) v(p_off) i(vdrive_p_off) v(p_ref) i(vdrive_p_ref) v(xdut.xunit0.plate_a) v(xdut.xunit1a.plate_a) v(xdut.xunit1a.plate_b)
+linearize v(p_set) i(vdrive_p_set) v(p_clear) i(vdrive_p_clear) v(p_full) i(vdrive_p_full) v(p_ref) i(vdrive_p_ref) v(xset.xunit0.plate_a) v(xdut.xunit0.plate_a) v(xdut.xunit0.plate_b)
 set failed = 0
 let last = length(time) - 2
 let first = last - 6399
@@ -78,8 +85,8 @@ let phase = omega * time[first,last]
 let cosine = cos(phase)
 let sine = sin(phase)
 
-* first harmonic of each device: C in fF, G in uS
-foreach device on off ref
+* first harmonic of each bank: C in fF, G in uS
+foreach device set clear full ref
   let volts = v(p_$device)[first,last]
   let amps = -i(vdrive_p_$device)[first,last]
   let vc = 2 * mean(volts * cosine)
@@ -100,11 +107,11 @@ if abs(g_ref - 100) > 1
   set failed = 1
 end
 
-* plate bias of the enable run, code 1
-let on_plate = 1e3 * mean(v(xdut.xunit0.plate_a)[first,last])
-let off_plate = 1e3 * mean(v(xdut.xunit1a.plate_a)[first,last])
-let lowest_a = minimum(v(xdut.xunit1a.plate_a))
-let lowest_b = minimum(v(xdut.xunit1a.plate_b))
+* plate bias: set unit of the code 1 bank, clear unit of the enable run
+let on_plate = 1e3 * mean(v(xset.xunit0.plate_a)[first,last])
+let off_plate = 1e3 * mean(v(xdut.xunit0.plate_a)[first,last])
+let lowest_a = minimum(v(xdut.xunit0.plate_a))
+let lowest_b = minimum(v(xdut.xunit0.plate_b))
 let lowest = 1e3 * lowest_a
 if lowest_b < lowest_a
   let lowest = 1e3 * lowest_b
@@ -115,12 +122,17 @@ if $failed = 1
   quit 1
 end
 
-let c_step = c_on - c_off
+* A clear unit is a seventh of the clear bank, wiring included. A set unit is
+* a clear unit plus the step from code 0 to code 1.
+let c_off = c_clear / 7
+let g_off = g_clear / 7
+let c_step = c_set - c_clear
+let c_on = c_off + c_step
+let g_on = g_off + g_set - g_clear
 let q_on = c_on * 1e-15 * omega / (g_on * 1e-6)
 let q_off = c_off * 1e-15 * omega / (g_off * 1e-6)
-* the seven units are alike and in parallel
-let c_code0 = 7 * c_off
-let c_code7 = 7 * c_on
+let c_code0 = c_clear
+let c_code7 = c_full
 echo "c_step_ff = $&c_step"
 echo "c_on_ff = $&c_on"
 echo "c_off_ff = $&c_off"

@@ -15,10 +15,12 @@ xvarp tp vctrl tp vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=
 xvarn tn vctrl tn vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 * ---------------------------------------------------------------- control bypass
-* 4 x 35 um, 9.9 pF: returns the varactors' 2f0 charge inside the cell
-xbypass1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xbypass2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xbypass3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xbypass4 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* 6 x 30 um by 27.5 um, 10.0 pF: returns the varactors' 2f0 charge inside the cell
+xbypass1 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+xbypass2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+xbypass3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+xbypass4 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+xbypass5 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+xbypass6 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
 
 .ends vco_varactor

@@ -37,3 +37,15 @@ With a tail of 18 units, pushing at code 4 and 0.9 V read 27.4 MHz/V at ff_cold 
 ## 9 Integration step too coarse for the recorded check
 
 With one maximum step of 4 ps, halving the step moved the frequency at tt by 0.022%, over the 0.02% that the frequency benches allow, as the trapezoidal rule's (omega h)^2/12 period error predicts at 2.44 GHz. The step is now 3 ps in every whole-circuit run, and halving it moved the frequency by 0.012% (one steady run at tt, 2445.167 MHz at 3 ps and 2445.466 MHz at 1.5 ps, with the tail of 18 units).
+
+## 10 Buffer outputs that never crossed mid-supply
+
+At ss_hot the tank's common mode sits near 0.64 V, well under the trip point of the DC-coupled first stage, whose output then swung only from 0.7 to 1.65 V. outp and outn were pulses from 0 to 0.6 V, about a fifth of each period, which a divider would not count, although their peak difference met the 400 mV row. The first stage is now AC-coupled through a 62 fF MIM and held at its own trip point by 150 kOhm of res_high_po from its output, and both stages have the same 1 to 2 ratio so that they trip together. osc prints each output's levels and duty cycle, which rows hold at every corner. At ss_hot the outputs now run from -0.9% to 102% of vdd with 50.7% duty (`signoff sim signoff/ossra.toml osc --corner ss_hot`, schematic, 15-unit tail).
+
+## 11 Settling read on a drifting mean
+
+The first settling figure for the buffer took the cycle mean of its first gate against the mean of the run's last 120 ns, with a 10 mV bound. At ss_cold that mean still drifted by 8 mV over the last 120 ns, because the tail gate's kick from enable returns through the 1 MHz filter and the swing, and with it the stage's rectified mean, follows. The outputs held 51% duty all the while. The figure now reads the outputs themselves, as the time after enable from which every 5 ns window holds a duty cycle of 40 to 60%.
+
+## 12 Buffer current in standby
+
+With en low the self-biased stages rested at their trip points and drew crowbar current, 475 uA at tt and 1.26 mA at ff_hot. The first gates are now pulled to vss by minimum nfets while en is low, so the first stages sit high and the second low. The buffer then draws 20 to 28 uA in standby, the current through its feedback resistors, and its outputs are valid within 10 ns of enable (`signoff sim` of osc at tt, ss_cold and ff_hot, schematic, 13-unit tail). The rest of the standby current, 200 to 290 uA, is Mref's 100 uA and the set band bits' bias resistors, which draw from the tank nodes as they rise toward top.
