@@ -19,7 +19,7 @@ setup:
 
 # ---------------------------------------------------------------- main job
 
-osc: setup
+osc: setup extract
 	$(SIGNOFF) sim signoff/ossra.toml osc --corner tt
 
 # ---------------------------------------------------------------- layout
@@ -45,7 +45,8 @@ build/merged/%.spice: build/layout/%.gds signoff/%.toml
 # ---------------------------------------------------------------- crossings, outside CI
 
 crossings: setup extract
-	$(PYTHON) sweeps/crossings.py
+	$(PYTHON) sweeps/crossings.py --schematic --out build/crossings/schematic
+	$(PYTHON) sweeps/crossings.py --out build/crossings/extracted
 
 # ---------------------------------------------------------------- coil
 

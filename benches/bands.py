@@ -14,20 +14,28 @@ CODES = range(8)
 CONTROL = (0.3, 1.5)    # V; frequency falls as vctrl rises
 
 
-def band_run(point, header, netlist, base):
+PRESET_CODE = 4
+
+
+def band_run(point, header, netlist, base, presets):
     code, vctrl = point
     return whole.steady_state(base / f"code{code}_{vctrl:.1f}", header, netlist, code=code, vctrl=vctrl,
                               save=("tank", "top", "vddpin", "gate", "iref", "vctrl"),
-                              window=whole.SHORT_WINDOW, stop=50e-9)
+                              window=whole.SHORT_WINDOW, stop=50e-9, preset=presets[vctrl])
 
 
 def main():
     header, netlist, base = whole.signoff_paths()
 
-    # Each run has its own folder and one ngspice thread, so the sixteen runs go to parallel workers.
+    # Each run has its own folder and one ngspice thread, so the runs go to parallel workers. The eight
+    # codes at one control voltage share the preset of top and the tail gate found at the middle code,
+    # and each run's own gate error is still held by its row.
     points = [(code, vctrl) for code in CODES for vctrl in CONTROL]
     with ThreadPoolExecutor(max_workers=min(len(points), os.cpu_count() or 1)) as pool:
-        results = list(pool.map(lambda point: band_run(point, header, netlist, base), points))
+        starts = pool.map(lambda vctrl: whole.settled_start(base / f"preset_{vctrl:.1f}", header, netlist,
+                                                            code=PRESET_CODE, vctrl=vctrl), CONTROL)
+        presets = dict(zip(CONTROL, starts))
+        results = list(pool.map(lambda point: band_run(point, header, netlist, base, presets), points))
     runs = dict(zip(points, results))
     for (code, vctrl), figures in runs.items():
         print(f"code {code} vctrl {vctrl:.1f} V: {figures['f_mhz']:.3f} MHz, "

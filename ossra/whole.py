@@ -318,9 +318,15 @@ PRESET_STOP = 30e-9     # preset run, for the mean of top
 GATE_LIMIT = 1e-3       # V, cycle-average tail gate against the reference gate
 
 
-def settled_start(folder, header, netlist, **conditions):
-    """Initial conditions for a run that starts in steady oscillation: tank common mode, top and tail gate."""
+def settled_start(folder, header, netlist, preset=None, **conditions):
+    """Initial conditions for a run that starts in steady oscillation: tank common mode, top and tail gate.
+
+    A preset (top's mean and the gate's kick) found by another run of the same bench may be passed in; the
+    operating point is always this run's own.
+    """
     point = operating_point(folder / "op", Setting(**conditions), header, netlist)
+    if preset is not None:
+        return {"common_mode": point["op_cm"], "top_ic": preset["top"], "gate_ic": point["op_gate"] - preset["kick"]}
 
     # preset runs
     # Started from rest, top falls as the swing builds and pulls the filtered tail gate with it, and the gate
@@ -338,13 +344,14 @@ def settled_start(folder, header, netlist, **conditions):
     first, last = whole_cycles(waves, PRESET_STOP / 2, minimum=10)
     kick = cycle_mean(waves.time, waves["gate"] - waves["iref"], first, last)
     print(f"{folder.name}: started from top {top:.6f} V and the tail gate {-kick * 1e3:+.3f} mV off its operating point")
-    return {"common_mode": point["op_cm"], "top_ic": top, "gate_ic": point["op_gate"] - kick}
+    return {"common_mode": point["op_cm"], "top_ic": top, "gate_ic": point["op_gate"] - kick, "top": top, "kick": kick}
 
 
 def steady_state(folder, header, netlist, save=("tank", "out", "outp", "outn", "isup", "top", "vddpin", "gate", "iref"),
-                 window=WINDOW, stop=100e-9, **conditions):
+                 window=WINDOW, stop=100e-9, preset=None, **conditions):
     """A settled whole-circuit run: frequency, swing, current and the tail's state over whole cycles."""
-    start = settled_start(folder, header, netlist, **conditions)
+    start = settled_start(folder, header, netlist, preset=preset, **conditions)
+    start = {name: start[name] for name in ("common_mode", "top_ic", "gate_ic")}
 
     # measured run
     # Where the gate is still off by more than half the limit, the run is repeated once with the preset

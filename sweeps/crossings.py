@@ -17,8 +17,8 @@ FIGURES = re.compile(r"^(\w+) (\w+)(?: sample (\d+))?: (.+)$")
 ROW = re.compile(r"^row (\w+), (.+?): (.+)$")
 
 
-def sim(arguments, out, jobs):
-    command = ["signoff", "sim", *arguments, "-j", str(jobs), "--out", str(out)]
+def sim(arguments, out, jobs, schematic):
+    command = ["signoff", "sim", *arguments, "-j", str(jobs), "--out", str(out), *(["--schematic"] if schematic else [])]
     done = subprocess.run(command, capture_output=True, text=True)
     (out.parent / f"{out.name}.log").write_text(done.stdout + done.stderr)
     return " ".join(command), done
@@ -28,7 +28,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 sweeps/crossings.py")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--label", default="", help="netlist the runs stand on, for the report's title")
+    parser.add_argument("--schematic", action="store_true", help="simulate every block's schematic")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -37,10 +37,10 @@ def main(argv=None):
     config, bench, corner, samples = MISMATCH
     calls.append(([config, bench, "--corner", corner, "--samples", str(samples)], out / f"{bench}_{corner}"))
 
-    lines = [f"# Crossings {args.label}".rstrip(), ""]
+    lines = [f"# Crossings on the {'schematic' if args.schematic else 'extracted core'}", ""]
     failed = []
     for arguments, folder in calls:
-        command, done = sim(arguments, folder, args.jobs)
+        command, done = sim(arguments, folder, args.jobs, args.schematic)
         lines += [f"## `{command}`", "", f"exit {done.returncode}", ""]
         figures = [line for line in done.stdout.splitlines() if FIGURES.match(line) and "=" in line]
         rows = [line for line in done.stdout.splitlines() if ROW.match(line)]

@@ -44,14 +44,14 @@ The project's own rows hold the tail's V_SD while oscillating (at least 150 mV, 
 
 ## 3 Running it
 
-Two commands do the whole set-up on a fresh machine of the project's kind (ngspice, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the path). The first runs the main job, the whole circuit at the typical corner, and prints its frequency, swing, supply current and start-up time. The second runs the tests: it regenerates the coil and compares it with the committed one, runs pytest, and then runs `signoff run` on each configuration in `signoff/`.
+Two commands do the whole set-up on a fresh machine of the project's kind (ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the path). The first draws and extracts the four core blocks, then runs the main job, the whole circuit at the typical corner, and prints its frequency, swing, supply current and start-up time. The second runs the tests. It draws the core blocks, extracts them with Magic through `signoff extract`, merges each device's fingers and checks that tp, tn and the tail gate keep Magic's capacitance within 1 fF. It then regenerates the coil and compares it with the committed one, runs pytest, and runs `signoff run` on each configuration in `signoff/`, printing each bench's wall time.
 
 ```
 make osc
 make check
 ```
 
-`.ci/run` installs the system packages and calls `make check`.
+`.ci/run` installs the system packages, calls `make check` and prints the run's wall and CPU time. `make crossings` runs the corner crossings, which CI does not run.
 
 ## 4 Ports
 
@@ -75,7 +75,10 @@ The project needs these tools.
 |---------------|------------------------------------------------------------------------|
 | signoff       | the project's sign-off; its last line is the verdict                   |
 | ngspice 45    | every simulation                                                       |
-| SKY130 PDK    | device models, under `$PDK_ROOT/sky130A`                               |
+| Magic 8.3     | layout of the four core blocks from the kit's device generators        |
+| netgen 1.5    | layout against schematic, through `signoff`                            |
+| KLayout 0.30  | the kit's DRC deck, through `signoff`                                  |
+| SKY130 PDK    | device models, generators and rules, under `$PDK_ROOT/sky130A`         |
 | Python 3.11   | sizer, benches and tests, with numpy, scipy, matplotlib and pytest     |
 | make, patch   | the two commands above, and the planted faults                         |
 
@@ -86,9 +89,11 @@ Only SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that ever
 | Path                 | Contents                                                               |
 |----------------------|------------------------------------------------------------------------|
 | `circuit/`           | one hand-written subcircuit a block, the generated coil, the top level |
+| `layout/`            | one Magic script a drawn block (pair, varactor, bank, tail)            |
 | `benches/`           | block decks and the whole-circuit command benches                      |
-| `ossra/`             | coil sizer, frequency meter, pushing extractor, whole-circuit runs     |
+| `ossra/`             | coil sizer, frequency meter, pushing extractor, whole-circuit runs, finger merge and its capacitance check |
 | `ossra/tank.toml`    | the sizer's inputs                                                     |
-| `signoff/`           | sign-off configuration, the locked limits' copy and the pending list   |
+| `signoff/`           | sign-off configurations (the VCO and each drawn block), the locked limits' copy and the pending list |
+| `sweeps/`            | the corner crossings, run by `make crossings` outside CI               |
 | `tests/`             | pytest cases, their input files and the planted faults                 |
 | `doc/`               | design review, design failures, attempts on rows and plots             |

@@ -49,3 +49,27 @@ The first settling figure for the buffer took the cycle mean of its first gate a
 ## 12 Buffer current in standby
 
 With en low the self-biased stages rested at their trip points and drew crowbar current, 475 uA at tt and 1.26 mA at ff_hot. The first gates are now pulled to vss by minimum nfets while en is low, so the first stages sit high and the second low. The buffer then draws 20 to 28 uA in standby, the current through its feedback resistors, and its outputs are valid within 10 ns of enable (`signoff sim` of osc at tt, ss_cold and ff_hot, schematic, 13-unit tail). The rest of the standby current, 200 to 290 uA, is Mref's 100 uA and the set band bits' bias resistors, which draw from the tank nodes as they rise toward top.
+
+## 13 Generators that ignore the box
+
+The kit's `_draw` procedures reset the box to the origin, so every device of a first layout script landed on top of the others. Each device is now drawn in a cell of its own, placed by its origin with `getcell`, and the block is flattened before the GDS is written. A script run twice also read the previous run's .mag files from `build/layout` and placed every cell twice, so each script now deletes its own output first.
+
+## 14 Latch-up spacing in the tail array
+
+The tail's fingers, drawn as one 85 um block of p-diffusion, broke Magic's 15 um latch-up rule (LU.3). The array is split into three segments of 22 fingers with n-tap strips between them.
+
+## 15 Floating capacitor column
+
+The MIM generator joins the bottom plates only within one column of an array, so the right-hand column of the tail's filter capacitor floated and LVS found an unmatched net. Metal 3 bridges across the gap join the columns. Leaving them out is the planted layout fault `tail_filter_plate_floats`.
+
+## 16 Frequency lost to the drawn wiring
+
+With the four core blocks extracted, code 4 at 0.9 V fell from 2467.3 to 2294.8 MHz at tt. The pair adds 58 fF across tp and tn (its metal 1 drain columns beside each other and the gate-to-drain coupling), and the bank's code 0 capacitance grows from 90 to 170 fF a side (the one-finger switch's strips, the MIM bottom plates and the 177 um metal 4 rail). Two parts of this look like double counts in Magic's extraction of the kit: metal 4 over metal 3 inside every MIM adds 3.2 fF from the tank to the plate on top of the device, and a varactor whose source and drain share a net gets its shared junction area on both terminals (15.2 um2 against 10.15 um2 drawn). Both make the extracted frequency lower than the silicon's would be. The sizer's inputs were refitted on the extracted core (0.78 pF a side, tunable ratio 2.8 from the block runs), and the coil went from 6.80 to 6.00 nH. Code 4 at 0.9 V now runs at 2439.6 MHz at tt (`signoff sim signoff/ossra.toml osc --corner tt`, extracted core).
+
+## 17 Extracted circuit too slow, and merged fingers that lost capacitance
+
+Magic writes one device a finger, and a 100 ns steady run at tt took 64.9 s on the four extractions against 18.4 s on the schematic. Merging each device's fingers with nf first failed, because ngspice finds no model bin for a kit pfet over 1000 um in all, and then lost 508 fF of the tail gate's 30.6 pF, because the model with nf drops the gate-edge capacitance of the inner fingers. Fingers are now joined only where their nets and parameters are identical, as one kit device with m and the kit's mult set to their count, so that each finger's edges are kept and the kit's mismatch is scaled to the group's area. The capacitance check finds tp, tn and the tail gate equal to Magic's netlist to within 0.001 fF, and the same run takes 24.5 s, 1.3 times the schematic.
+
+## 18 Bank probes lost in the extraction
+
+signoff names only the nets that netgen matches uniquely, and the units of one bit are interchangeable, so the plates of the bit 1 and bit 2 units come out unnamed and `v(xdut.xunit1a.plate_a)` failed on the extraction. The bank bench probes the bit 0 unit, the only unit whose nets keep their names.
