@@ -9,7 +9,7 @@ Ossra plan review and results
 1 Findings
 ==========
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand at the worst corners, and a second reading of the plan and specification added two cases (19 and 20). Each case was worked against the plan as written. The table gives each case, its severity, the fix taken into the design or the reason for none, the test or run that covers it, and this circuit's result where one exists. Results are from the schematic, through ``signoff sim signoff/ossra.toml BENCH --corner CORNER``.
+The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand at the worst corners, and a second reading of the plan and specification added two cases (19 and 20). A review of the first circuit's runs added cases 21 to 24, and a reading of the plan's changes added 25 to 27. Each case was worked against the plan as written. The table gives each case, its severity, the fix taken into the design or the reason for none, the test or run that covers it, and this circuit's result where one exists. Unless a row says otherwise, results come from ``signoff run signoff/ossra.toml`` on the extracted core (pair, varactor, bank and tail drawn in Magic, merged netlists) with the buffer's schematic and the coil model, at the worst of the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -26,25 +26,25 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - serious
      - Gate on vctrl, source and drain on the tank, body on vss.
      - varactor bench, bands
-     - C_eff change 76 to 89 fF a side over 0.3 to 1.5 V (worst ss_cold); bands overlap at least 22.6 MHz at every corner
+     - C_eff change 76 to 89 fF a side over 0.3 to 1.5 V (worst ss_cold); bands overlap at least 29.9 MHz at every corner
    * - 2
      - At ss_cold and 1.71 V the thresholds leave the tail in triode at the DC operating point.
      - serious
-     - Accepted for start-up only. Wide pair near threshold (nfet L 0.5 um for its lower threshold), tail current 1.45 mA, and at least 150 mV of tail V_SD over the cycle while oscillating.
+     - Accepted for start-up only. Wide pair near threshold (nfet L 0.5 um for its lower threshold), tail current 1.26 mA (13 units), and at least 150 mV of tail V_SD over the cycle while oscillating.
      - osc ``tail_vsd_mv`` row at every corner; operating point below
-     - least tail V_SD while oscillating 313 mV (ss_cold); at the ss_cold operating point the tail has 16 mV (section 2)
+     - least tail V_SD while oscillating 372 mV (ss_cold); at the ss_cold operating point the tail has 20 mV (section 2)
    * - 3
      - Bank bottom plates float, rectify at the troughs, and hold a history-dependent off state.
      - serious
      - Each plate pulled to vss by its bit when set and held at its own tank node's common mode through 61 kOhm of res_high_po when clear.
      - bank bench: plate DC after the swing starts, Q on and off
-     - off plate 0.70 V, lowest 0.29 V, on plate under 35 mV; Q on 21.5 to 30.4 at the five corners
+     - off plate 0.70 V, lowest 0.34 V, on plate under 35 mV; Q on 21.0 to 30.7 at the five corners
    * - 4
      - A kick given while en is low decays before the core starts, t90 can read zero on a dead oscillator, and the enable kick keeps the tail moving.
      - serious
      - Steady runs start at the operating point with en high and a stated 10 mV differential kick. The start-up run starts with en low and raises en at 5 ns through 100 ohm with a 100 ps edge, and the 1 fF routing asymmetry starts the core. t90 is printed only if the swing is at least 200 mV and holds above 90% to the end of a 320 ns run. "Transient op" fails a run.
-     - osc ``t90_ns``; planted fault ``footer_enable_polarity`` must fail ``startup``
-     - t90 1.4 to 6.5 ns (ss_cold); the planted fault fails ``startup`` in the sign-off run
+     - osc ``t90_ns``; planted fault ``footer_enable_polarity``, which fails the drawn pair's LVS since the pair is simulated from its layout
+     - t90 1.7 to 8.3 ns (ss_cold); the planted fault fails LVS in ``signoff run signoff/vco_pair.toml``
    * - 5
      - Frequency as 1/(2 pi sqrt(LC)) leaves out the coil's shunt capacitance, its series-loss shift, routing loads and harmonics.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - serious
      - 9.9 pF of MIM from vctrl to vss inside the varactor cell. Benches drive vctrl through 1 kOhm.
      - bands ``vctrl_ripple_mv`` row
-     - at most 3.3 mV (ff_cold)
+     - at most 2.7 mV (ff_cold)
    * - 7
      - A long osc run and 16 band runs a corner on extracted netlists pass the CI time limit.
      - serious
@@ -68,7 +68,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - serious
      - R set against the whole gate node (about 35 pF with Mtail) and Mref's 1/gm.
      - tail bench ``filter_mhz`` row, 0.8 to 1.25 MHz
-     - 0.85 MHz (ss_hot) to 1.17 MHz (ff_cold)
+     - 0.82 MHz (ss_hot) to 1.15 MHz (ff_cold), extracted tail with 13 units
    * - 9
      - Adaptive steps that differ between supply runs read as several MHz/V of pushing.
      - moderate
@@ -78,9 +78,9 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
    * - 10
      - The MIM spread is +14% and -13% for an 8 um unit, and the frequency extremes can be the crossings.
      - moderate
-     - Span widened to 2.27 to 2.66 GHz. The crossings are still to be run once.
-     - bands at the five corners
-     - crossings not run yet (listed)
+     - Span widened to 2.27 to 2.66 GHz, and the crossings run once outside CI.
+     - bands at the five corners; ``make crossings``
+     - band edges 2322 MHz (ff_cold) and 2583 MHz (ff_hot); crossings in section 4
    * - 11
      - A bench that forces current into iref lifts the tail gate above vdd.
      - moderate
@@ -98,7 +98,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - moderate
      - Rs is the kit's res_generic_m5 over the spiral length times the skin factor.
      - coil bench ``rs_ohm``
-     - 12.5 ohm at tt and 18.7 ohm at ss_hot, Q 5.4 and 3.9 (6.80 nH coil)
+     - 10.8 ohm at tt and 16.1 ohm at ss_hot, Q 5.6 and 4.1 (6.00 nH coil)
    * - 14
      - A core with no DC path across the tank latches and reads falsely quiet in ``.noise``.
      - moderate
@@ -108,44 +108,86 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
    * - 15
      - The buffer's trip point lies near the tank's peak at ff_hot.
      - moderate
-     - First stage with equal widths, so its trip point sits below mid-supply, near the tank common mode.
+     - Replaced by the AC-coupled, self-biased first stage of case 21, whose trip point does not depend on the tank's common mode.
      - osc ``vout_mv`` at every corner
-     - 629 mV at ss_hot, 1.8 to 1.95 V at the other corners
+     - 1740 mV (ss_hot) to 1953 mV
    * - 16
      - Code 4 at 0.9 V landed about 6 MHz above 2400 MHz at typical.
      - moderate
      - The sizer's load input is fitted so that code 4 at 0.9 V lands near 2442 MHz at tt.
      - osc ``f_mhz`` at tt, ``function_typical``
-     - 2439.5 MHz at tt
+     - 2439.6 MHz at tt; the sizer's inputs were refitted on the extracted core (failure note 16)
    * - 17
      - Mismatch ran only at typical, where overlap is widest.
      - moderate
      - msb's samples run once at ss_hot with both ends in one sample.
-     - msb at ss_hot, outside CI
-     - not run yet (listed)
+     - msb at ss_hot, outside CI (``make crossings``)
+     - section 4
    * - 18
      - With R_p 25% higher at -40 C the cold corners are voltage-limited and the tail can leave saturation.
      - moderate
      - Covered by the tail V_SD row of finding 2.
      - osc, pushing
-     - swing 1.30 V (ss_cold) and 1.41 V (ff_cold), tail V_SD at least 313 mV; pushing at most 18.5 MHz/V
+     - tank swing 1.13 V (ss_cold) and 1.28 V (ff_cold), tail V_SD at least 372 mV; pushing at most 17.8 MHz/V (ss_cold)
    * - 19
      - Tail filter settling falls inside the measurement window at ss_cold and corrupts pushing and frequency.
      - serious
      - Short preset runs find top's mean under oscillation and the rest of the gate's kick, and the measured run starts from them. Any run whose cycle-average tail gate is more than 1 mV off Mref's fails.
      - ``tail_gate_settled`` rows on osc, bands and pushing
-     - at most 0.32 mV (pushing, ss_cold)
+     - at most 0.59 mV (step, ss_cold); band runs share one preset for each control voltage and read at most 0.49 mV
    * - 20
      - The sizer's fixed-capacitance limit of 55% is impossible, because the fixed capacitance is all of the smallest tank capacitance.
      - serious
      - No such limit. The sizer holds the paper's tuning pair, with the whole fixed capacitance resonating at the top of the span and Cmax/Cmin of the tank at least (2.66/2.27)^2 = 1.37.
      - ``tests/test_sizer.py`` checks that the stated L and capacitances land on both band edges
      - passes
+   * - 21
+     - At ss_hot the tank's common mode (about 0.64 V) sits far under the DC-coupled first stage's trip point. outp and outn are pulses from 0 to 0.6 V, about a fifth of each period, and never cross mid-supply, yet ``buffer_swing`` reads 629 mV.
+     - serious
+     - First stage AC-coupled through 62 fF of MIM and held at its own trip point by 150 kOhm of res_high_po, both stages at one width ratio. In standby the first gates are pulled to vss, so the buffer draws no crowbar current. A planted fault (``buffer_standby_polarity``) drives the pull-downs with en instead of its inverse.
+     - osc rows ``buffer_low_level``, ``buffer_high_level``, ``buffer_duty_cycle`` and ``buffer_settled``; buffer bench rows; the fault fails ``buffer_alone_swing``
+     - outputs from -2.4% to 101.4% of vdd at the worst corners, duty 49.5 to 50.8%, settled within 15 ns of enable; buffer standby current 19 to 28 uA
+   * - 22
+     - ``tail_gate_error_mv`` under about a thirtieth of its 1 mV limit at every corner of a run reads "not measured".
+     - moderate
+     - ``as_printed`` on osc, bands, pushing and step.
+     - every sign-off run; the crossings
+     - read as printed, 0.025 to 0.59 mV
+   * - 23
+     - A 50 mV supply step at tt moves the frequency far more than the static figure, and the tail gate falls about 0.5 mV off its reference.
+     - moderate
+     - A step bench that prints the change averaged from 20 to 60 ns after the step, the peak of the first 20 ns, the tail gate and the core's current, with a stretch row at 20 MHz/V. Three attempts at the cause are recorded in ``doc/attempts/step.md``; the 13-unit tail of attempt 3 was kept for the static pushing margin.
+     - step bench at every corner (``supply_step_stretch``, stretch)
+     - missed: 19.4 (ss_hot) to 57.8 MHz/V (ff_cold)
+   * - 24
+     - Drawn as in the schematic, the tail's 640 fingers would extract as 640 devices and slow every whole-circuit run more than tenfold.
+     - serious
+     - DC devices drawn with few long fingers (tail 4 x 80 um a unit, footer 2 x 40 um). Whole-circuit runs take each block's own netlist made from Magic's with identical fingers joined as one kit device with m and mult, every capacitor kept, and tp, tn and the tail gate checked against Magic's netlist.
+     - ``make extract`` (``ossra.capcheck``); the timing in section 3
+     - capacitance equal to Magic's within 0.001 fF; a 100 ns osc run costs 0.98 times the schematic's
+   * - 25
+     - The first step target cannot be met through a 1 MHz filter whose 150 ns time constant leaves 87% of the gate's error at 20 ns.
+     - moderate
+     - The target is a stretch row at the specification's pushing limit read dynamically, and the bench splits the gate's path from the rest.
+     - step bench
+     - as case 23
+   * - 26
+     - The CI time arithmetic left no room for the extracted circuit, bands at 16 serial runs, or a timing of each drawn block.
+     - moderate
+     - Merged netlists (case 24), bands in parallel workers with one preset for each control voltage, each block timed as it landed.
+     - CI prints each bench's wall time and the run's CPU time
+     - section 3
+   * - 27
+     - The buffer's levels and duty cycle had no printed figure, so pulses at ss_hot would still pass CI.
+     - moderate
+     - osc prints both levels as shares of vdd and the duty cycle, worst side first, after the coupling network has settled, and the buffer's standby current.
+     - the buffer rows of case 21
+     - as case 21
 
 2 Operating point at ss_cold
 ============================
 
-The operating point of the whole circuit at ss_cold (1.71 V, -40 C, code 4, 0.9 V, en high) was taken from the osc bench's operating-point deck with each device's vds, vdsat, id and gm printed. It is the point that the steady runs start from, before the preset of top and the tail gate.
+The operating point of the whole circuit at ss_cold (1.71 V, -40 C, code 4, 0.9 V, en high) was taken on the extracted core with the osc bench's deck and each device's vds, vdsat, id and gm printed. It is the point that the steady runs start from, before the preset of top and the tail gate.
 
 .. list-table::
    :header-rows: 1
@@ -155,30 +197,188 @@ The operating point of the whole circuit at ss_cold (1.71 V, -40 C, code 4, 0.9 
      - V_DS or V_SD
      - V_DSAT
      - Current
-   * - Mtail (each of 15 units)
+   * - Mtail (13 units, 52 fingers)
      - triode
-     - 16 mV
-     - 87 mV
-     - 29 uA
+     - 20 mV
+     - 86 mV
+     - 451 uA in all
    * - Mref
      - saturated (diode)
-     - 1.19 V
-     - 87 mV
+     - 1.20 V
+     - 86 mV
      - 100 uA
    * - nmos pair, a side
      - saturated, near subthreshold
      - 0.74 V
-     - 70 mV
-     - 174 uA
+     - 69 mV
+     - 183 uA
    * - pmos pair, a side
      - saturated, near subthreshold
      - 0.95 V
-     - 83 mV
-     - 217 uA
+     - 85 mV
+     - 225 uA
    * - footer
      - triode (switch)
-     - 2.5 mV
+     - 2.6 mV
      - 0.28 V
-     - 348 uA
+     - 366 uA
 
-Top sits at 1.69 V and the tank common mode at 0.74 V. The pair's gm is 3.38 mS (nfet) and 3.76 mS (pfet) a side, so (gm_n + gm_p)/2 is about 2.0 times 1/R_p, with R_p about 570 ohm at code 4. That is under the plan's factor of 2.5, and the core still starts in 6.5 ns. Once the swing builds, top falls to a mean of 1.56 V and the tail keeps at least 313 mV of V_SD over the cycle.
+Top sits at 1.69 V and the tank common mode at 0.74 V. The pair's gm is 3.59 mS (nfet) and 3.91 mS (pfet) a side, so (gm_n + gm_p)/2 is about 2.4 times the coil's loss of 636 ohm at ss_cold, under the plan's factor of 2.5 once the bank's loss at code 4 is added. The core still starts in 8.3 ns. With the tail's current in oscillation (1.26 mA) the pair's own bench reads 5.0 times the coil's loss (``pair_start_margin``). Once the swing builds, top falls and the tail keeps at least 372 mV of V_SD over the cycle.
+
+3 Layout and run time
+=====================
+
+The four core blocks are drawn by the scripts in ``layout/`` from the kit's device generators. Each passes Magic's full rules and the kit's KLayout deck with no error and matches its schematic in netgen, in ``signoff run signoff/BLOCK.toml``. The areas below are signoff's ``CELL.area_um2``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Matching
+     - Row on the block alone
+   * - vco_pair
+     - 2240 um2
+     - each pair interdigitated about one centroid with dummies at the ends; tp and tn wiring within 0.26 fF
+     - ``pair_start_margin``, 5.0 at ss_cold
+   * - vco_varactor
+     - 6927 um2
+     - the two varactors mirrored about the tank's axis
+     - ``varactor_range``, at least 75.9 fF
+   * - vco_bank
+     - 6412 um2
+     - each unit mirrored about the tank's axis, rows in the bit order 2 1 2 0 2 1 2
+     - ``bank_q_on``, at least 21.0
+   * - vco_tail
+     - 10136 um2
+     - Mref's fingers at the centre of the Mtail array, five dummy fingers at each end
+     - ``tail_filter``, 0.82 to 1.15 MHz
+
+The core takes 0.026 mm2 against the plan's 0.04 mm2. The coil, a lumped model, would take 0.072 mm2 (268.5 um outer size).
+
+Each block was timed on its own in the whole circuit with a 100 ns steady osc run at tt (the osc bench's measured deck, run alone in ngspice on an idle machine), with the other blocks as schematics. The first column uses Magic's netlist as written, with one device a finger, for all four blocks together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - CPU time
+     - Against the schematic
+   * - schematic
+     - 19.7 s
+     - 1.00
+   * - vco_pair drawn, merged
+     - 21.0 s
+     - 1.06
+   * - vco_varactor drawn, merged
+     - 19.9 s
+     - 1.01
+   * - vco_bank drawn, merged
+     - 20.1 s
+     - 1.02
+   * - vco_tail drawn, merged
+     - 16.0 s
+     - 0.81
+   * - all four drawn, merged
+     - 19.3 s
+     - 0.98
+   * - all four drawn, Magic's netlist as written
+     - 54.8 s
+     - 2.78
+
+The merged netlists and Magic's give the same frequency in that run (2439.584 MHz). The schematic of the same design runs at 2620.6 MHz, because the coil is sized for the drawn wiring (failure note 16).
+
+4 Corner crossings
+==================
+
+The crossings ran once outside CI with ``make crossings``, which calls ``signoff sim sweeps/crossings.toml varactor bank tail coil pair osc bands --corner CROSSING`` for each crossing, first with ``--schematic`` and then on the extracted core, and ``signoff sim signoff/ossra.toml msb --corner ss_hot --samples 10`` for the mismatch samples. The crossings are ss at -40 C and 1.71 V with res and cap low (A), ff at 105 C and 1.71 V with res and cap high (B), and ff at 105 C and 1.71 V with typical passives (C). Code 4 runs at 0.9 V. The schematic runs use the coil sized for the extracted core, so their frequencies lie about 7% above the extraction's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - A, schematic
+     - A, extracted
+     - B, schematic
+     - B, extracted
+     - C, schematic
+     - C, extracted
+   * - osc frequency, code 4 (MHz)
+     - 2652.6
+     - 2464.9
+     - 2556.3
+     - 2379.9
+     - 2585.6
+     - 2409.8
+   * - bands lowest, highest (MHz)
+     - 2486.6, 2850.0
+     - 2336.1, 2609.4
+     - 2333.6, 2854.3
+     - 2197.7, 2604.3
+     - 2389.7, 2840.3
+     - 2252.2, 2599.8
+   * - bands least overlap (MHz)
+     - 44.1
+     - 39.5
+     - 44.1
+     - 40.7
+     - 52.8
+     - 48.0
+   * - start-up (ns)
+     - 4.8
+     - 6.4
+     - 2.1
+     - 2.8
+     - 1.9
+     - 2.5
+   * - buffer swing (mV), duty (%)
+     - 1839, 51.4
+     - 1837, 51.2
+     - 1741, 50.3
+     - 1738, 50.0
+     - 1747, 50.4
+     - 1744, 50.2
+   * - tail V_SD (mV), worst gate error (mV)
+     - 331, 0.44
+     - 340, 0.51
+     - 602, 0.09
+     - 596, 0.26
+     - 606, 0.18
+     - 609, 0.15
+   * - tail filter corner (MHz)
+     - 1.200
+     - 1.162
+     - 0.840
+     - 0.813
+     - 0.973
+     - 0.940
+   * - varactor range (fF)
+     - 76.0
+     - 75.9
+     - 89.4
+     - 89.5
+     - 89.3
+     - 89.5
+   * - bank on-state Q, least off plate (mV)
+     - 24.5, 314
+     - 24.8, 367
+     - 23.6, 280
+     - 23.0, 328
+     - 24.0, 290
+     - 23.5, 342
+   * - coil Q, self-resonance (GHz)
+     - 8.03, 8.95
+     - 8.03, 8.95
+     - 4.11, 8.94
+     - 4.11, 8.94
+     - 4.70, 8.94
+     - 4.70, 8.94
+   * - pair against coil loss
+     - 6.55
+     - 6.55
+     - 2.33
+     - 2.34
+     - 2.64
+     - 2.65
+
+On the extracted core every row holds at the three crossings. ``function_typical``, a row of the typical corner alone, is printed as missed at B (2379.9 MHz), where it does not apply. On the schematic, ``band_low`` misses at A (2486.6 MHz against at most 2400) because the coil is sized for the drawn wiring; the extracted core is the one signed off. The pair's ratio against the coil's loss falls to 2.33 at B, under the 2.5 that its row holds at ss_cold, and the whole circuit still starts in 2.8 ns there. The mismatch samples at ss_hot keep codes 3 and 4 overlapping by 47.2 to 47.9 MHz on the schematic and 42.1 to 42.7 MHz on the extracted core.

@@ -13,7 +13,7 @@ CORNERS = ("ss_cold_passives_low", "ff_hot_low_supply_passives_high", "ff_hot_lo
 BENCHES = ("varactor", "bank", "tail", "coil", "pair", "osc", "bands")
 MISMATCH = ("signoff/ossra.toml", "msb", "ss_hot", 10)
 
-FIGURES = re.compile(r"^(\w+) (\w+)(?: sample (\d+))?: (.+)$")
+FIGURES = re.compile(r"^(\w+) (\w+)(?: sample \d+| mismatch)?: (.+)$")
 ROW = re.compile(r"^row (\w+), (.+?): (.+)$")
 
 
@@ -33,19 +33,21 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    calls = [([CONFIG, *BENCHES, "--corner", corner], out / corner) for corner in CORNERS]
+    calls = [([CONFIG, *BENCHES, "--corner", corner], out / corner, BENCHES) for corner in CORNERS]
     config, bench, corner, samples = MISMATCH
-    calls.append(([config, bench, "--corner", corner, "--samples", str(samples)], out / f"{bench}_{corner}"))
+    calls.append(([config, bench, "--corner", corner, "--samples", str(samples)], out / f"{bench}_{corner}", (bench,)))
 
     lines = [f"# Crossings on the {'schematic' if args.schematic else 'extracted core'}", ""]
     failed = []
-    for arguments, folder in calls:
+    for arguments, folder, benches in calls:
         command, done = sim(arguments, folder, args.jobs, args.schematic)
         lines += [f"## `{command}`", "", f"exit {done.returncode}", ""]
         figures = [line for line in done.stdout.splitlines() if FIGURES.match(line) and "=" in line]
         rows = [line for line in done.stdout.splitlines() if ROW.match(line)]
         lines += ["Figures:", "", *[f"    {line}" for line in figures], "", "Rows:", "", *[f"- {line}" for line in rows], ""]
-        if done.returncode != 0 or not figures or any("not measured" in line for line in rows):
+        # A missed row is a result to record. A bench that printed no figure, or a row left unmeasured, failed.
+        printed = {FIGURES.match(line)[1] for line in figures}
+        if set(benches) - printed or any("not measured" in line for line in rows):
             failed.append(command)
         print(f"{command}: exit {done.returncode}, {len(figures)} figure lines, "
               f"{sum('missed' in line for line in rows)} rows missed", flush=True)

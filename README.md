@@ -7,7 +7,7 @@ Ossra is a 2.4 GHz LC VCO hard IP on SKY130 for an industrial wireless sensor-no
 ```
  vdd ──┬──────────────────────────────────────────────────────┐
        │ vco_tail                                              │
- iref ─┴─ Mref ── R (high_po) ──┬── gate of Mtail (15 units)   │
+ iref ─┴─ Mref ── R (high_po) ──┬── gate of Mtail (13 units)   │
   (bench sink, 100 uA)     C (MIM) to vdd                      │
                                  Mtail drain = top             │
                                     │                          │
@@ -22,25 +22,43 @@ Ossra is a 2.4 GHz LC VCO hard IP on SKY130 for an industrial wireless sensor-no
 
 ## 2 Results
 
-All figures below come from the schematic, with estimated wire loads and no layout, through `signoff sim signoff/ossra.toml BENCH --corner CORNER` at the five corners (tt 1.80 V 27 C, ss_cold and ss_hot 1.71 V, ff_cold and ff_hot 1.89 V, at -40 C and 105 C). The worst corner is named. The model and noise benches are not built yet, so no figure here comes from the model.
+The figures below come from `signoff run signoff/ossra.toml` at the five corners (tt 1.80 V 27 C, ss_cold and ss_hot 1.71 V, ff_cold and ff_hot 1.89 V, at -40 C and 105 C), and the worst corner is named. The whole-circuit benches run on the extracted core: the pair, varactor, bank and tail drawn in Magic and extracted with their wiring capacitance, with the buffer's schematic (estimated loads) and the coil's lumped model. The block rows run on each block's extraction alone. The model and noise benches are not built yet, so no figure here comes from the model.
 
 | Row                                   | Limit                    | Result                           | Bench and corner            | Source    |
 |---------------------------------------|--------------------------|----------------------------------|-----------------------------|-----------|
-| Frequency, code 4, 0.9 V              | 2400 to 2483.5 MHz at tt | 2439.5 MHz                       | osc, tt                     | schematic |
-| Frequency, code 4, 0.9 V, all corners | 2200 to 2700 MHz         | 2400.6 to 2441.6 MHz             | osc, ss_hot and ff_cold     | schematic |
-| Lowest frequency, all codes           | at most 2400 MHz         | 2295.5 MHz                       | bands, ff_cold              | schematic |
-| Highest frequency, all codes          | at least 2483.5 MHz      | 2611.7 MHz                       | bands, ff_hot               | schematic |
-| Overlap of adjacent codes             | at least 1 MHz           | 22.6 MHz                         | bands, ss_cold              | schematic |
-| Overlap of codes 3 and 4, mismatch    | at least 1 MHz           | 40.4 MHz, worst of 10 samples    | msb, tt                     | schematic |
-| Start-up to 90% of the swing          | at most 1000 ns          | 6.5 ns                           | osc, ss_cold                | schematic |
-| Buffer output, peak differential      | at least 400 mV          | 629 mV                           | osc, ss_hot                 | schematic |
-| Pushing, code 4, 0.9 V                | at most 20 MHz/V         | 18.5 MHz/V                       | pushing, ss_cold            | schematic |
-| Pushing, stretch                      | at most 8 MHz/V          | 18.5 MHz/V, missed               | pushing, ss_cold            | schematic |
-| Supply current                        | at most 7 mA at tt       | 2.09 mA                          | osc, tt                     | schematic |
+| Frequency, code 4, 0.9 V              | 2400 to 2483.5 MHz at tt | 2439.6 MHz                       | osc, tt                     | extracted |
+| Frequency, code 4, 0.9 V, all corners | 2200 to 2700 MHz         | 2387.9 to 2453.0 MHz             | osc, ss_hot and ff_cold     | extracted |
+| Lowest frequency, all codes           | at most 2400 MHz         | 2321.9 MHz                       | bands, ff_cold              | extracted |
+| Highest frequency, all codes          | at least 2483.5 MHz      | 2583.0 MHz                       | bands, ff_hot               | extracted |
+| Overlap of adjacent codes             | at least 1 MHz           | 29.9 MHz                         | bands, ss_cold              | extracted |
+| Overlap of codes 3 and 4, mismatch    | at least 1 MHz           | 45.9 MHz, worst of 10 samples    | msb, tt                     | extracted |
+| Start-up to 90% of the swing          | at most 1000 ns          | 8.3 ns                           | osc, ss_cold                | extracted |
+| Buffer output, peak differential      | at least 400 mV          | 1740 mV                          | osc, ss_hot                 | extracted |
+| Pushing, code 4, 0.9 V                | at most 20 MHz/V         | 17.8 MHz/V                       | pushing, ss_cold            | extracted |
+| Pushing, stretch                      | at most 8 MHz/V          | 17.8 MHz/V, missed               | pushing, ss_cold            | extracted |
+| Supply current                        | at most 7 mA at tt       | 1.93 mA                          | osc, tt                     | extracted |
 | Phase noise at 1 MHz                  | at most -110 dBc/Hz      | not built                        |                             | model     |
 | Model against transistors             | within 0.5%              | not built                        |                             | model     |
 
-The project's own rows hold the tail's V_SD while oscillating (at least 150 mV, worst 313 mV at ss_cold), the tail gate's settling in each measured window (at most 1 mV, worst 0.32 mV in pushing at ss_cold), the tail filter's corner (0.8 to 1.25 MHz, 0.85 to 1.17 MHz measured), the varactor's range (at least 67 fF, worst 76 fF at ss_cold), the 2f0 ripple on vctrl (at most 10 mV, worst 3.3 mV at ff_cold), the bank's plate bias and on-state Q, and the coil's self-resonance.
+The project's own rows are met at every corner, on the same runs:
+
+| Row                                          | Limit               | Worst                      |
+|----------------------------------------------|---------------------|----------------------------|
+| Tail V_SD while oscillating                  | at least 150 mV     | 372 mV, ss_cold            |
+| Tail gate against Mref's, measured windows   | at most 1 mV        | 0.59 mV, step at ss_cold   |
+| Tail filter corner, tail alone               | 0.8 to 1.25 MHz     | 0.82 MHz, ss_hot           |
+| Varactor range, varactor alone               | at least 67 fF      | 75.9 fF, ss_cold           |
+| 2f0 ripple on vctrl                          | at most 10 mV       | 2.7 mV, ff_cold            |
+| Bank off-plate bias, on plate, on-state Q    | -300 mV, 100 mV, 15 | 337 mV, 34.8 mV, 21.0      |
+| Coil self-resonance                          | at least 7.33 GHz   | 8.94 GHz                   |
+| Buffer outputs, low and high level           | under 10%, over 90% of vdd | -2.4% and 101.4%    |
+| Buffer duty cycle                            | 40 to 60%           | 49.5%, ff_cold             |
+| Buffer outputs settled after enable          | at most 1000 ns     | 15 ns, ss_hot              |
+| Buffer alone, swing and duty cycle           | 400 mV, 40 to 60%   | 1747 mV, 48.75%            |
+| Pair's conductance against the coil's, ss_cold | at least 2.5      | 5.0                        |
+| Supply step, 20 to 60 ns after (stretch)     | at most 20 MHz/V    | 57.8 MHz/V, ff_cold, missed |
+
+The buffer draws 19 to 28 uA with en low, and the whole IP 216 to 320 uA, most of it Mref's 100 uA and the set band bits' bias resistors (osc, standby operating point). Each drawn block's configuration (`signoff/vco_pair.toml`, `vco_varactor.toml`, `vco_bank.toml`, `vco_tail.toml`) ends SIGNOFF PASS with zero DRC errors, an LVS match and its row at every corner. The core takes 0.026 mm2. `doc/design_review.rst` has the review's cases, the layout and its run time, and the corner crossings.
 
 ## 3 Running it
 

@@ -28,11 +28,11 @@ A scratch deck with `.param ln=0.15` failed to load the kit, because `ln` is ngs
 
 ## 7 Start-up gain at ss_cold under the plan's factor
 
-At the ss_cold DC operating point (1.71 V, -40 C, en high) the tail sits in triode with 16 mV of V_SD and passes 0.43 mA instead of 1.45 mA. The pair devices are saturated near subthreshold (nfet V_DS 0.74 V against V_DSAT 0.07 V, pfet V_SD 0.95 V against 0.08 V), with gm of 3.38 mS (nfet) and 3.76 mS (pfet). Against the coil's 602 ohm at ss_cold and the bank's loss at code 4, together about 570 ohm, (gm_n + gm_p)/2 exceeds 1/R_p by about 2.0, under the plan's 2.5. The core still starts in 6.5 ns at ss_cold (`signoff sim signoff/ossra.toml osc --corner ss_cold`), so the shortfall is kept as a note, and the margin is to be restored with the coil's Q when the layout gives its real capacitance. Run: the operating point of the osc bench at ss_cold with the devices' vds, vdsat and gm printed.
+At the ss_cold DC operating point (1.71 V, -40 C, en high) the tail sits in triode with 16 mV of V_SD and passes 0.43 mA instead of 1.45 mA. The pair devices are saturated near subthreshold (nfet V_DS 0.74 V against V_DSAT 0.07 V, pfet V_SD 0.95 V against 0.08 V), with gm of 3.38 mS (nfet) and 3.76 mS (pfet). Against the coil's 602 ohm at ss_cold and the bank's loss at code 4, together about 570 ohm, (gm_n + gm_p)/2 exceeds 1/R_p by about 2.0, under the plan's 2.5. The core still starts in 6.5 ns at ss_cold (`signoff sim signoff/ossra.toml osc --corner ss_cold`), so the shortfall is kept as a note. Run: the operating point of the osc bench at ss_cold with the devices' vds, vdsat and gm printed. On the extracted core with the 13-unit tail and the 6.00 nH coil the factor is 2.4 against the coil's loss alone, and the core starts in 8.3 ns (design review, section 2).
 
 ## 8 Pushing over the limit at ff_cold
 
-With a tail of 18 units, pushing at code 4 and 0.9 V read 27.4 MHz/V at ff_cold and 19.8 MHz/V at ss_cold. A run at ss_cold with the buffer's inputs held off the tank read 20.0 MHz/V, so the buffer was not the cause. At ff_cold the swing rose 0.25% for each 90 mV of supply, through the tail's channel-length modulation, and the large cold swing turned that into frequency. The tail was cut to 15 units and the coil resized, and pushing now reads at most 18.5 MHz/V (ss_cold). The attempt is recorded in `doc/attempts/pushing.md`.
+With a tail of 18 units, pushing at code 4 and 0.9 V read 27.4 MHz/V at ff_cold and 19.8 MHz/V at ss_cold. A run at ss_cold with the buffer's inputs held off the tank read 20.0 MHz/V, so the buffer was not the cause. At ff_cold the swing rose 0.25% for each 90 mV of supply, through the tail's channel-length modulation, and the large cold swing turned that into frequency. The tail was cut to 15 units and the coil resized, and pushing read at most 18.5 MHz/V (ss_cold). With the 13-unit tail on the extracted core it reads at most 17.8 MHz/V (ss_cold). Both attempts are recorded in `doc/attempts/pushing.md`.
 
 ## 9 Integration step too coarse for the recorded check
 

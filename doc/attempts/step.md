@@ -20,4 +20,4 @@ The other lever is the tank's conversion of current into frequency through the s
 
 ## Result
 
-The row is missed at every corner. The gate path can be closed only with about 80 pF more on the gate, an area near the whole core's, and the early peak does not follow the gate at all.
+On the extracted core with the 13-unit tail and the 6.00 nH coil (`signoff run signoff/ossra.toml`), the change reads 41.0 (tt), 45.8 (ss_cold), 19.4 (ss_hot), 57.8 (ff_cold) and 35.7 MHz/V (ff_hot). The stretch row is met at ss_hot alone. The gate path can be closed only with about 80 pF more on the gate, an area near the whole core's, and the early peak does not follow the gate at all.
