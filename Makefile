@@ -27,7 +27,7 @@ osc: setup extract
 # Each script draws one block from the kit's generators and writes its GDS.
 layout: $(BLOCKS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common/draw.tcl
 	@mkdir -p build/layout && rm -f $@
 	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }

@@ -8,11 +8,7 @@ tech unlock *
 snap internal
 
 # ---------------------------------------------------------------- drawing helpers
-proc area {x0 y0 x1 y1} {
-    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-}
-proc rect {layer x0 y0 x1 y1} { area $x0 $y0 $x1 $y1; paint $layer }
-proc tag {name layer x0 y0 x1 y1} { area $x0 $y0 $x1 $y1; label $name c $layer }
+source layout/common/draw.tcl
 proc place {parent cell x y {orient ""}} {
     load $parent
     area $x $y $x $y

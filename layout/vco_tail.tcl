@@ -11,14 +11,7 @@ snap internal
 # The kit's generators draw at the origin of the cell being edited, so each
 # part gets a cell of its own, is placed by its origin and flattened at the end.
 
-proc area {x0 y0 x1 y1} {
-    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-}
-proc rect {layer x0 y0 x1 y1} { area $x0 $y0 $x1 $y1; paint $layer }
-proc via1 {x0 y0 x1 y1} { area $x0 $y0 $x1 $y1; sky130::via1_draw }
-proc via2 {x0 y0 x1 y1} { area $x0 $y0 $x1 $y1; sky130::via2_draw }
-proc via3 {x0 y0 x1 y1} { area $x0 $y0 $x1 $y1; sky130::via3_draw }
-proc tag {name layer x0 y0 x1 y1} { area $x0 $y0 $x1 $y1; label $name c $layer }
+source layout/common/draw.tcl
 proc place {cell x y} { load tail_parts; area $x $y $x $y; getcell $cell child 0 0 }
 
 # Tap ring from the kit's guard-ring routine, with metal 1 on its left and
