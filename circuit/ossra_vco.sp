@@ -12,6 +12,8 @@ xbuf    vdd vss en tp tn outp outn  vco_buffer
 xcoil   tp tn vss                   coil
 
 * routing loads
+* Estimates of the wiring between blocks and to the coil, which no block's
+* extraction holds. Each drawn block's own wiring comes from its extraction.
 * tank lines from the core to the coil ports, about 60 um of met5 and met4 a side
 * tp carries 1 fF more than tn, which turns the enable edge into a small differential kick
 ctp     tp    vss  16f

@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - serious
      - Gate on vctrl, source and drain on the tank, body on vss.
      - varactor bench, bands
-     - C_eff change 76 to 89 fF a side over 0.3 to 1.5 V (worst ss_cold); bands overlap at least 29.9 MHz at every corner
+     - C_eff change 76 to 89 fF a side over 0.3 to 1.5 V (worst ss_cold); bands overlap at least 30.0 MHz at every corner
    * - 2
      - At ss_cold and 1.71 V the thresholds leave the tail in triode at the DC operating point.
      - serious
@@ -60,9 +60,9 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
    * - 7
      - A long osc run and 16 band runs a corner on extracted netlists pass the CI time limit.
      - serious
-     - Short runs from the operating point with one 3 ps maximum step, 100 ns for osc and pushing and 50 ns for bands and msb, each after two 30 ns preset runs.
-     - CI prints each bench's wall time
-     - bands 9.5 to 13.5 minutes a corner (ss_cold the longest), osc and pushing 2.5 to 3 minutes, msb 1.2 minutes a sample; the whole ``signoff run`` 15 minutes on 8 cores in CI
+     - Short runs from the operating point with one 3 ps maximum step, 100 ns for osc and pushing and 50 ns for bands and msb, each after two 30 ns preset runs. Band runs go to parallel workers and share one preset for each control voltage, and the drawn blocks run on merged netlists (case 24).
+     - CI prints each bench's wall time and the run's CPU time
+     - in ``.ci/run`` on a clean clone with 8 cores: osc 6.5 to 7.1 minutes a corner (the longest), bands 3.2 to 4.1, pushing 3.0 to 3.6; ``make check`` 954 s and 106 CPU-minutes
    * - 8
      - Mtail's gate capacitance dwarfs a MIM sized alone, so the filter corner falls to 0.1 to 0.25 MHz.
      - serious
@@ -80,7 +80,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - moderate
      - Span widened to 2.27 to 2.66 GHz, and the crossings run once outside CI.
      - bands at the five corners; ``make crossings``
-     - band edges 2322 MHz (ff_cold) and 2583 MHz (ff_hot); crossings in section 4
+     - band edges 2321 MHz (ff_cold) and 2584 MHz (ff_hot); crossings in section 4
    * - 11
      - A bench that forces current into iref lifts the tail gate above vdd.
      - moderate
@@ -286,7 +286,7 @@ Each block was timed on its own in the whole circuit with a 100 ns steady osc ru
      - 54.8 s
      - 2.78
 
-The merged netlists and Magic's give the same frequency in that run (2439.584 MHz). The schematic of the same design runs at 2620.6 MHz, because the coil is sized for the drawn wiring (failure note 16).
+The merged netlists and Magic's give the same frequency in that run (2439.584 MHz). The whole ``.ci/run`` on a clean clone, with the layouts, their extraction, pytest and all five sign-off configurations, took 954 s and 106 CPU-minutes on 8 cores, against the budget of 30 minutes and 120 CPU-minutes. The schematic of the same design runs at 2620.6 MHz, because the coil is sized for the drawn wiring (failure note 16).
 
 4 Corner crossings
 ==================

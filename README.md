@@ -28,9 +28,9 @@ The figures below come from `signoff run signoff/ossra.toml` at the five corners
 |---------------------------------------|--------------------------|----------------------------------|-----------------------------|-----------|
 | Frequency, code 4, 0.9 V              | 2400 to 2483.5 MHz at tt | 2439.6 MHz                       | osc, tt                     | extracted |
 | Frequency, code 4, 0.9 V, all corners | 2200 to 2700 MHz         | 2387.9 to 2453.0 MHz             | osc, ss_hot and ff_cold     | extracted |
-| Lowest frequency, all codes           | at most 2400 MHz         | 2321.9 MHz                       | bands, ff_cold              | extracted |
-| Highest frequency, all codes          | at least 2483.5 MHz      | 2583.0 MHz                       | bands, ff_hot               | extracted |
-| Overlap of adjacent codes             | at least 1 MHz           | 29.9 MHz                         | bands, ss_cold              | extracted |
+| Lowest frequency, all codes           | at most 2400 MHz         | 2321.2 MHz                       | bands, ff_cold              | extracted |
+| Highest frequency, all codes          | at least 2483.5 MHz      | 2584.1 MHz                       | bands, ff_hot               | extracted |
+| Overlap of adjacent codes             | at least 1 MHz           | 30.0 MHz                         | bands, ss_cold              | extracted |
 | Overlap of codes 3 and 4, mismatch    | at least 1 MHz           | 45.9 MHz, worst of 10 samples    | msb, tt                     | extracted |
 | Start-up to 90% of the swing          | at most 1000 ns          | 8.3 ns                           | osc, ss_cold                | extracted |
 | Buffer output, peak differential      | at least 400 mV          | 1740 mV                          | osc, ss_hot                 | extracted |
@@ -54,7 +54,7 @@ The project's own rows are met at every corner, on the same runs:
 | Buffer outputs, low and high level           | under 10%, over 90% of vdd | -2.4% and 101.4%    |
 | Buffer duty cycle                            | 40 to 60%           | 49.5%, ff_cold             |
 | Buffer outputs settled after enable          | at most 1000 ns     | 15 ns, ss_hot              |
-| Buffer alone, swing and duty cycle           | 400 mV, 40 to 60%   | 1747 mV, 48.75%            |
+| Buffer alone, swing and duty cycle           | 400 mV, 40 to 60%   | 1747 mV ss_hot, 48.8% ff_cold |
 | Pair's conductance against the coil's, ss_cold | at least 2.5      | 5.0                        |
 | Supply step, 20 to 60 ns after (stretch)     | at most 20 MHz/V    | 57.8 MHz/V, ff_cold, missed |
 
