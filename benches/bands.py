@@ -32,9 +32,9 @@ def main():
     # and each run's own gate error is still held by its row.
     points = [(code, vctrl) for code in CODES for vctrl in CONTROL]
     with ThreadPoolExecutor(max_workers=min(len(points), os.cpu_count() or 1)) as pool:
-        starts = pool.map(lambda vctrl: whole.settled_start(base / f"preset_{vctrl:.1f}", header, netlist,
-                                                            code=PRESET_CODE, vctrl=vctrl), CONTROL)
-        presets = dict(zip(CONTROL, starts))
+        found = pool.map(lambda vctrl: whole.find_preset(base / f"preset_{vctrl:.1f}", header, netlist,
+                                                         code=PRESET_CODE, vctrl=vctrl), CONTROL)
+        presets = dict(zip(CONTROL, found))
         results = list(pool.map(lambda point: band_run(point, header, netlist, base, presets), points))
     runs = dict(zip(points, results))
     for (code, vctrl), figures in runs.items():

@@ -27,7 +27,6 @@ def window_mean(waves, values, first, last):
 def main():
     header, netlist, base = whole.signoff_paths()
     start = whole.settled_start(base / "code4", header, netlist)
-    start = {name: start[name] for name in ("common_mode", "top_ic", "gate_ic")}
     setting = whole.Setting(stop=STOP, supply_step=STEP, step_at=STEP_AT, **start,
                             save=["tank", "gate", "iref", "vddpin", "isup", "ibuf"])
     waves, vdd = whole.transient(base / "code4" / "step", setting, header, netlist)

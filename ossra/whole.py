@@ -325,33 +325,41 @@ def settled_start(folder, header, netlist, preset=None, **conditions):
     operating point is always this run's own.
     """
     point = operating_point(folder / "op", Setting(**conditions), header, netlist)
-    if preset is not None:
-        return {"common_mode": point["op_cm"], "top_ic": preset["top"], "gate_ic": point["op_gate"] - preset["kick"]}
+    if preset is None:
+        preset = preset_runs(folder, header, netlist, point["op_cm"], **conditions)
+    return {"common_mode": point["op_cm"], "top_ic": preset["top"], "gate_ic": point["op_gate"] - preset["kick"]}
 
-    # preset runs
+
+def find_preset(folder, header, netlist, **conditions):
+    """top's mean under oscillation and the tail gate's kick, for runs of other conditions to share."""
+    point = operating_point(folder / "op", Setting(**conditions), header, netlist)
+    return preset_runs(folder, header, netlist, point["op_cm"], **conditions)
+
+
+def preset_runs(folder, header, netlist, common_mode, **conditions):
+    """Two short runs from the operating point: top's mean under oscillation, then the tail gate's kick."""
     # Started from rest, top falls as the swing builds and pulls the filtered tail gate with it, and the gate
     # then needs microseconds to return through the 1 MHz filter. So a first short run finds the mean of top
     # under oscillation, and a second, started there, finds what is left of the gate's kick. The measured run
     # starts from both. A large differential start is no way out, because it puts a DC current through the
     # coil at the operating point.
-    preset = Setting(stop=PRESET_STOP, common_mode=point["op_cm"], save=["tank", "top"], **conditions)
+    preset = Setting(stop=PRESET_STOP, common_mode=common_mode, save=["tank", "top"], **conditions)
     waves, _ = transient(folder / "preset_top", preset, header, netlist)
     first, last = whole_cycles(waves, PRESET_STOP / 2, minimum=10)
     top = cycle_mean(waves.time, waves["top"], first, last)
 
-    preset = Setting(stop=PRESET_STOP, common_mode=point["op_cm"], top_ic=top, save=["tank", "gate", "iref"], **conditions)
+    preset = Setting(stop=PRESET_STOP, common_mode=common_mode, top_ic=top, save=["tank", "gate", "iref"], **conditions)
     waves, _ = transient(folder / "preset_gate", preset, header, netlist)
     first, last = whole_cycles(waves, PRESET_STOP / 2, minimum=10)
     kick = cycle_mean(waves.time, waves["gate"] - waves["iref"], first, last)
     print(f"{folder.name}: started from top {top:.6f} V and the tail gate {-kick * 1e3:+.3f} mV off its operating point")
-    return {"common_mode": point["op_cm"], "top_ic": top, "gate_ic": point["op_gate"] - kick, "top": top, "kick": kick}
+    return {"top": top, "kick": kick}
 
 
 def steady_state(folder, header, netlist, save=("tank", "out", "outp", "outn", "isup", "top", "vddpin", "gate", "iref"),
                  window=WINDOW, stop=100e-9, preset=None, **conditions):
     """A settled whole-circuit run: frequency, swing, current and the tail's state over whole cycles."""
     start = settled_start(folder, header, netlist, preset=preset, **conditions)
-    start = {name: start[name] for name in ("common_mode", "top_ic", "gate_ic")}
 
     # measured run
     # Where the gate is still off by more than half the limit, the run is repeated once with the preset
