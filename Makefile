@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS   := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: setup osc layout extract crossings coil coil-check pytest check
+.PHONY: setup osc layout layout-pictures plots extract crossings coil coil-check pytest check
 
 # ---------------------------------------------------------------- set-up
 
@@ -41,6 +41,21 @@ build/merged/%.spice: build/layout/%.gds signoff/%.toml
 	@mkdir -p build/merged
 	$(SIGNOFF) extract signoff/$*.toml $* > build/layout/$*.extract.log 2>&1 || { tail -20 build/layout/$*.extract.log; exit 1; }
 	$(PYTHON) -m ossra.merge build/extracted/$*.spice $@
+
+# ---------------------------------------------------------------- layout pictures
+
+# The pictures need KLayout's Python module, so they run under PYTHON_EXE, not PYTHON.
+layout-pictures: layout
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set; it must name a Python with KLayout's module"; exit 1; }
+	$(PYTHON_EXE) doc/figures/layout.py --gds-dir build/layout --out doc/figures $(BLOCKS)
+
+# ---------------------------------------------------------------- datasheet plots
+
+# Both read the logs of one signoff run in build/signoff/ossra/spec, and the tuning
+# plot runs the model over the control range again, which takes some minutes.
+plots:
+	$(PYTHON) doc/figures/tuning.py
+	$(PYTHON) doc/figures/phase_noise.py
 
 # ---------------------------------------------------------------- crossings, outside CI
 

@@ -4,10 +4,12 @@ vco_buffer driven like the tank at its smallest swing
 * ----------------------------------------------------------------------
 
 * ---------------------------------------------------------------- tank conditions
-* ss_hot gives the smallest tank swing (about 0.42 V a side) and the lowest
-* common mode (about 0.64 V); the tank's 600 Ohm differential is the source
-.param amplitude   = 0.42
-.param common_mode = 0.64
+* ss_hot gives the smallest tank swing, 0.39 V a side on the extracted core
+* (osc and the model), and the drive is set 5% under it. The model puts the
+* oscillating common mode at 0.58 to 0.62 V over the corners. The tank's
+* 600 Ohm differential is the source
+.param amplitude   = 0.37
+.param common_mode = 0.60
 .param frequency   = 2.442e9
 .param source      = 300
 

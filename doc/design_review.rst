@@ -48,9 +48,9 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
    * - 5
      - Frequency as 1/(2 pi sqrt(LC)) leaves out the coil's shunt capacitance, its series-loss shift, routing loads and harmonics.
      - serious
-     - The model solves Im Y = 0 with the whole pi-network and each block's C_eff.
-     - model bench
-     - not built yet (listed in ``signoff/pending``)
+     - The model solves Im Y = 0 with the whole pi-network, each block's first-harmonic conductance and capacitance from its own run, and the top level's routing loads. The swing is the balance of the core's conductance against the tank's loss (section 5).
+     - model bench ``model_agreement`` at tt; ``tests/test_model.py`` (lossless and lossy tanks in closed form)
+     - largest error 0.045% over the eight codes at tt (code 0)
    * - 6
      - vctrl has no AC ground, so the varactors' 2f0 charge puts about 0.4 V of ripple on it.
      - serious
@@ -91,8 +91,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - -117 dBc/Hz cannot hold at ss_hot.
      - moderate
      - Targets of -120 dBc/Hz at typical and -115 at ss_hot. The stretch row is printed.
-     - noise bench
-     - not built yet (listed)
+     - noise bench, ``phase_noise`` and its stretch row; planted fault ``coil_metal_layer``
+     - estimate -115.8 dBc/Hz at tt and -112.4 at ss_hot, so both targets are missed and the stretch row is met only at ss_cold and ff_cold; the limit of -110 holds at every corner (section 5)
    * - 13
      - The coil's Rs followed neither the res corners nor temperature.
      - moderate
@@ -103,8 +103,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - A core with no DC path across the tank latches and reads falsely quiet in ``.noise``.
      - moderate
      - The noise bench keeps the coil's DC path and checks tp and tn within 1 mV.
-     - noise bench
-     - not built yet (listed)
+     - noise bench; ``tests/test_noise.py`` (an offset of 1 mV or more fails the run)
+     - tp and tn within 1e-11 mV at every corner
    * - 15
      - The buffer's trip point lies near the tank's peak at ff_hot.
      - moderate
@@ -382,3 +382,12 @@ The crossings ran once outside CI with ``make crossings``, which calls ``signoff
      - 2.65
 
 On the extracted core every row holds at the three crossings. ``function_typical``, a row of the typical corner alone, is printed as missed at B (2379.9 MHz), where it does not apply. On the schematic, ``band_low`` misses at A (2486.6 MHz against at most 2400) because the coil is sized for the drawn wiring; the extracted core is the one signed off. The pair's ratio against the coil's loss falls to 2.33 at B, under the 2.5 that its row holds at ss_cold, and the whole circuit still starts in 2.8 ns there. The mismatch samples at ss_hot keep codes 3 and 4 overlapping by 47.2 to 47.9 MHz on the schematic and 42.1 to 42.7 MHz on the extracted core.
+
+5 Model and phase-noise estimate
+================================
+
+The model (``ossra/model.py``) puts the pair with the tail, the varactor, the bank and the buffer across one ideal sinusoidal drive of the tank's swing, each through its own sense sources, and takes each block's first-harmonic conductance and capacitance from its current over eight whole cycles. The common mode floats on 1 pF, so the blocks set it together. The coil's series resistance comes from a DC run of the kit's met5 resistor at the corner, and its other elements from the generated pi-model. The frequency is the zero of Im Y across tp and tn, and the swing is where the core's conductance cancels the tank's loss. Both are iterated with fresh block runs until the frequency moves under 0.015% and the swing under 0.2%, in four to eight rounds. Failure notes 19 and 20 record the two first versions, which were 1.2% and 0.17% off.
+
+In ``signoff run signoff/ossra.toml`` the model bench agrees with the whole extracted circuit within 0.045% over the eight codes at tt, and the model's band edges lie within 0.09% of the bands bench. The noise bench estimates -115.8 dBc/Hz at tt and -112.4 dBc/Hz at ss_hot at 1 MHz offset. The plan's targets of -120 and -115 dBc/Hz are missed by 4.2 and 2.6 dB, although the specification's limit of -110 holds at every corner. The core's noise factor at bias is 4.0 to 11.2, because at the operating point both pairs conduct fully, and the estimate counts their noise over the whole cycle. The pair's four devices make nearly all of it. The planted fault ``coil_metal_layer`` writes the coil's resistance on met4 and moves the estimate to -107.0 dBc/Hz at ss_hot and -110.5 at tt, so ``phase_noise`` fails.
+
+The model bench takes 141 s at tt and the noise bench 13 to 28 s a corner in the same run, where every bench runs side by side on 8 cores.

@@ -1,0 +1,396 @@
+# ----------------------------------------------------------------------
+# model.py    first-harmonic model of the Ossra tank and core
+# ----------------------------------------------------------------------
+
+import math
+import re
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from ossra import whole
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# block runs
+CYCLES = 12             # drive cycles a block run lasts
+SETTLE = 4              # cycles left out before the measured ones
+POINTS = 256            # samples a cycle for the Fourier sums
+CM_CAP = 1e-12          # F, the core run's common-mode node
+PASSIVE = ("varactor", "bank", "buffer")
+
+# iteration
+ITERATIONS = 12
+TOLERANCE = 1.5e-4       # relative change of frequency that ends it, 3% of the agreement limit
+AMPLITUDE_TOLERANCE = 2e-3
+DAMPED_FROM = 4
+START_FREQUENCY = 2.44e9
+START_AMPLITUDE = 1.0   # V, differential peak
+
+
+class ModelError(whole.RunError):
+    pass
+
+
+# ---------------------------------------------------------------- tank pieces
+
+@dataclass(frozen=True)
+class Coil:
+    """The sizer's differential pi-model: series L and Rs with Cs across, and Cox into Csi || Rsi a side."""
+    inductance: float
+    resistance: float
+    c_series: float
+    c_oxide: float
+    c_substrate: float
+    r_substrate: float
+
+    def admittance(self, omega):
+        series = 1 / (self.resistance + 1j * omega * self.inductance) + 1j * omega * self.c_series
+        if self.c_oxide == 0:
+            return series
+        substrate = 1j * omega * self.c_substrate + 1 / self.r_substrate
+        shunt = 1 / (1 / (1j * omega * self.c_oxide) + 1 / substrate)
+        return series + shunt / 2
+
+
+@dataclass(frozen=True)
+class Load:
+    """A block's first-harmonic differential conductance and capacitance."""
+    conductance: float = 0.0
+    capacitance: float = 0.0
+
+    def admittance(self, omega):
+        return self.conductance + 1j * omega * self.capacitance
+
+    def __add__(self, other):
+        return Load(self.conductance + other.conductance, self.capacitance + other.capacitance)
+
+
+def tank_admittance(omega, coil, load):
+    return coil.admittance(omega) + load.admittance(omega)
+
+
+def resonance(coil, load, guess=START_FREQUENCY):
+    """Frequency in Hz at which Im Y across tp and tn is zero, searched within 30% of the guess."""
+    def susceptance(frequency):
+        return tank_admittance(2 * math.pi * frequency, coil, load).imag
+
+    low, high = 0.7 * guess, 1.3 * guess
+    if susceptance(low) * susceptance(high) > 0:
+        raise ModelError(f"Im Y keeps one sign from {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
+    return brentq(susceptance, low, high, xtol=1e-3, rtol=1e-12)
+
+
+def quality(frequency, coil, load):
+    """Loaded Q of the tank at its resonance: (omega / 2G) dB/domega."""
+    omega = 2 * math.pi * frequency
+    step = omega * 1e-6
+    slope = (tank_admittance(omega + step, coil, load).imag - tank_admittance(omega - step, coil, load).imag) / (2 * step)
+    conductance = tank_admittance(omega, coil, load).real
+    if conductance <= 0:
+        raise ModelError(f"the tank's loss conductance is {conductance:.3e} S")
+    return omega * slope / (2 * conductance)
+
+
+def amplitude(tail_current, conductance, supply_swing):
+    """Differential peak: the smaller of the current-limited (4/pi) I R_p and the supply-limited swing."""
+    if tail_current <= 0 or conductance <= 0 or supply_swing <= 0:
+        raise ModelError(f"amplitude from I {tail_current:.3e} A, G {conductance:.3e} S, swing {supply_swing:.3f} V")
+    return min(4 / math.pi * tail_current / conductance, supply_swing)
+
+
+# ---------------------------------------------------------------- circuit files
+
+def read_subcircuit(text, name):
+    found = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise ModelError(f"no subcircuit {name}")
+    return found.group(0)
+
+
+def spice_number(text):
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not found:
+        raise ModelError(f"{text!r} is not a number")
+    return float(found.group(1)) * scale.get(found.group(2), 1.0)
+
+
+def coil_elements(netlist_text):
+    """Element values of the coil subcircuit; its met5 resistance comes from a corner run instead."""
+    body = read_subcircuit(netlist_text, "coil")
+    values = {}
+    for line in body.splitlines()[1:-1]:
+        fields = line.split()
+        if fields and not line.startswith("*") and fields[0][0].lower() in "lcr" and len(fields) >= 4:
+            if fields[0][0].lower() == "r" and fields[3].startswith("sky130"):
+                continue
+            values[fields[0].lower()] = spice_number(fields[3])
+    names = ("l1", "cs", "coxp", "coxn", "csip", "csin", "rsip", "rsin")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError(f"the coil subcircuit has no {', '.join(missing)}")
+    if values["coxp"] != values["coxn"] or values["csip"] != values["csin"] or values["rsip"] != values["rsin"]:
+        raise ModelError("the coil's two sides differ")
+    return values
+
+
+def routing_loads(path=ROOT / "circuit/ossra_vco.sp"):
+    """Capacitors of the top level, by the node they load."""
+    body = read_subcircuit(Path(path).read_text(), "ossra_vco")
+    loads = {}
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0][0].lower() == "c":
+            loads[fields[1]] = loads.get(fields[1], 0.0) + spice_number(fields[3])
+    for node in ("tp", "tn", "outp", "outn", "top"):
+        if node not in loads:
+            raise ModelError(f"no routing load on {node} in {path}")
+    return loads
+
+
+# ---------------------------------------------------------------- block runs
+
+@dataclass
+class Drive:
+    """A differential sinusoid across tp and tn; the common mode is left to the blocks."""
+    amplitude: float
+    frequency: float
+    vdd: float
+    code: int = 4
+    vctrl: float = 0.9
+    top: float | None = None
+
+
+BLOCKS = ("core", "varactor", "bank", "buffer")
+
+
+def block_lines(block, drive, loads):
+    """One block on its own sense sources from tp and tn, with its own supply where it has one."""
+    p, n = f"{block}_p", f"{block}_n"
+    lines = [f"vs_{block}_p tp {p} 0", f"vs_{block}_n tn {n} 0"]
+    if block == "core":
+        return lines + [
+            f"vsup_core sup_core 0 {drive.vdd}", f"rsup_core sup_core vdd_core {whole.SUPPLY_SOURCE}",
+            f"isink iref 0 {whole.IREF}", f"ven_core ens_core 0 {drive.vdd}", "ren_core ens_core en_core 100",
+            f"xpair vdd_core 0 top {p} {n} en_core vco_pair", "xtail vdd_core 0 iref top vco_tail",
+            f"ctop top 0 {loads['top']}"]
+    if block == "varactor":
+        return lines + [f"vctl ctl 0 {drive.vctrl}", f"rctl ctl vctrl {whole.VCTRL_SOURCE}", f"xvar {p} {n} vctrl 0 vco_varactor"]
+    if block == "bank":
+        for bit in range(3):
+            lines += [f"vb{bit} bs{bit} 0 {((drive.code >> bit) & 1) * drive.vdd}", f"rb{bit} bs{bit} b{bit} {whole.BIT_SOURCE}"]
+        return lines + [f"xbank {p} {n} b0 b1 b2 0 vco_bank"]
+    if block == "buffer":
+        return lines + [
+            f"vsup_buffer sup_buffer 0 {drive.vdd}", f"rsup_buffer sup_buffer vdd_buffer {whole.SUPPLY_SOURCE}",
+            f"ven_buffer ens_buffer 0 {drive.vdd}", "ren_buffer ens_buffer en_buffer 100",
+            f"xbuf vdd_buffer 0 en_buffer {p} {n} outp outn vco_buffer",
+            f"coutp outp 0 {whole.LOAD + loads['outp']}", f"coutn outn 0 {whole.LOAD + loads['outn']}"]
+    raise ModelError(f"no block {block}")
+
+
+def block_deck(drive, header, netlist, loads):
+    """Every block across one ideal drive, so that none loads another, each read through its own sense sources.
+
+    The drive floats on a small capacitor, so the blocks set the common mode as they do in the tank.
+    """
+    period = 1 / drive.frequency
+    half = drive.amplitude / 2
+    saves = ["v(tp)", "v(tn)", *(f"i(vs_{block}_{side})" for block in BLOCKS for side in "pn"), "i(vsup_core)", "v(top)"]
+    ic = [f".ic v(top)={drive.top:.6f}"] if drive.top is not None else []
+    return "\n".join([
+        f"* blocks driven alone, {drive.amplitude:.4f} V at {drive.frequency / 1e9:.5f} GHz, code {drive.code}, vctrl {drive.vctrl} V",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f"vdp tp c sin(0 {half:.6f} {drive.frequency:.6e})",
+        f"vdn c tn sin(0 {half:.6f} {drive.frequency:.6e})",
+        f"ccm c 0 {CM_CAP}",
+        *(line for block in BLOCKS for line in block_lines(block, drive, loads)),
+        *ic,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"save {' '.join(saves)}",
+        f"tran {whole.STEP} {CYCLES * period:.9e} 0 {whole.STEP}",
+        "wrdata blocks.txt " + " ".join(saves),
+        "echo run_done = 1",
+        ".endc",
+        ".end",
+    ])
+
+
+def phasor(time, values, frequency, first, last):
+    """Fundamental of a waveform over whole cycles, as the complex X in x = Re(X exp(j omega t))."""
+    grid = np.linspace(first, last, int(round((last - first) * frequency)) * POINTS, endpoint=False)
+    samples = np.interp(grid, time, values)
+    return 2 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid))
+
+
+def measure_blocks(folder, drive, header, netlist, loads):
+    whole.run_ngspice(folder, block_deck(drive, header, netlist, loads))
+    data = whole.read_columns(folder / "blocks.txt", 4 + 2 * len(BLOCKS))
+    return block_loads(data, drive.frequency)
+
+
+def block_loads(data, frequency):
+    """Each block's first-harmonic load, ((I into tp - I into tn) / 2) / (V(tp) - V(tn)), with the core's
+    supply current and top and the common mode.
+
+    Columns: time, v(tp), v(tn), each block's sense currents at tp and tn in BLOCKS order, i(vsup_core), v(top).
+    """
+    if data.shape[0] < 100:
+        raise ModelError(f"the block run holds only {data.shape[0]} samples")
+    time = data[:, 0]
+    period = 1 / frequency
+    first = SETTLE * period
+    cycles = math.floor((time[-1] - first) * frequency + 1e-3)
+    if time[0] > first or cycles < CYCLES - SETTLE:
+        raise ModelError(f"the block run covers {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, "
+                         f"not {CYCLES - SETTLE} cycles after {first * 1e9:.3f} ns")
+    last = first + cycles * period
+    voltage = phasor(time, data[:, 1] - data[:, 2], frequency, first, last)
+    if abs(voltage) < 1e-3:
+        raise ModelError("the block run has no drive across tp and tn")
+    omega = 2 * math.pi * frequency
+    result = {}
+    for index, block in enumerate(BLOCKS):
+        into_tp = phasor(time, data[:, 3 + 2 * index], frequency, first, last)
+        into_tn = phasor(time, data[:, 4 + 2 * index], frequency, first, last)
+        admittance = (into_tp - into_tn) / 2 / voltage
+        result[block] = Load(admittance.real, admittance.imag / omega)
+    result["common_mode"] = whole.cycle_mean(time, (data[:, 1] + data[:, 2]) / 2, first, last)
+    result["supply_current"] = -whole.cycle_mean(time, data[:, -2], first, last)
+    result["top"] = whole.cycle_mean(time, data[:, -1], first, last)
+    result["amplitude"] = abs(voltage)
+    return result
+
+
+def coil_resistance(folder, header, netlist):
+    """Series resistance of the coil at the corner, the kit's met5 resistor at DC."""
+    text = "\n".join([
+        "* coil series resistance at DC",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "itest 0 tp 1m",
+        "vtn tn 0 0",
+        "xcoil tp tn 0 coil",
+        ".control", "set num_threads=1", "op", "let r = v(tp) / 1m", 'echo "coil_r = $&r"', "echo run_done = 1", ".endc", ".end"])
+    log = whole.run_ngspice(folder, text)
+    found = re.search(r"^coil_r = (\S+)", log, re.M)
+    if not found:
+        raise ModelError(f"the coil run in {folder} printed no resistance")
+    value = float(found.group(1))
+    if not 0 < value < 1e3:
+        raise ModelError(f"the coil's series resistance reads {value} ohm")
+    return value
+
+
+def read_coil(folder, header, netlist):
+    values = coil_elements(Path(netlist).read_text())
+    return Coil(inductance=values["l1"], resistance=coil_resistance(folder, header, netlist), c_series=values["cs"],
+                c_oxide=values["coxp"], c_substrate=values["csip"], r_substrate=values["rsip"])
+
+
+# ---------------------------------------------------------------- operating point of the model
+
+@dataclass
+class Point:
+    code: int
+    vctrl: float
+    vdd: float
+    frequency: float
+    amplitude: float
+    common_mode: float
+    tail_current: float
+    supply_swing: float
+    bound: float
+    quality: float
+    conductance: float
+    loads: dict = field(default_factory=dict)
+    rounds: int = 0
+
+    @property
+    def capacitance(self):
+        return sum(load.capacitance for load in self.loads.values())
+
+
+def routing_load(loads):
+    return Load(0.0, (loads["tp"] + loads["tn"]) / 4)
+
+
+def solve(folder, header, netlist, coil, code=4, vctrl=0.9, vdd=None, start=None):
+    """Frequency and amplitude of one setting, with every block run again until both settle.
+
+    The core's run leaves its common mode free, and the other blocks are driven about it. The amplitude is
+    where the core's first-harmonic conductance cancels the tank's loss, found by secant steps on the block
+    runs. The bound min((4/pi) I_tail R_p, V(top)) is kept beside it.
+    """
+    vdd = whole.corner_vdd() if vdd is None else vdd
+    routing = routing_loads()
+    frequency, level = (start.frequency, start.amplitude) if start else (START_FREQUENCY, START_AMPLITUDE)
+    top = start.supply_swing if start else None
+    previous = None
+    for round_ in range(1, ITERATIONS + 1):
+        runs = measure_blocks(folder / f"round{round_}", Drive(level, frequency, vdd, code=code, vctrl=vctrl, top=top),
+                              header, netlist, routing)
+        loads = {"routing": routing_load(routing), **{block: runs[block] for block in BLOCKS}}
+        passive = sum((loads[name] for name in ("routing", *PASSIVE)), Load())
+        whole_load = passive + Load(0.0, loads["core"].capacitance)
+        core = {"load": loads["core"], **runs}
+
+        # frequency: Im Y = 0; amplitude: the core's conductance against the tank's loss
+        new_frequency = resonance(coil, whole_load, frequency)
+        conductance = tank_admittance(2 * math.pi * new_frequency, coil, passive).real
+        excess = core["load"].conductance + conductance
+        if core["load"].conductance >= 0:
+            raise ModelError(f"the core gives no negative conductance at {level:.3f} V")
+        # Secant steps on the excess conductance. Where two rounds are too close, or the frequency moved
+        # the loss more than the swing did, the core's own -G/A slope stands in.
+        slope = -core["load"].conductance / level
+        if previous is not None and abs(level - previous[0]) >= AMPLITUDE_TOLERANCE * level:
+            secant = (excess - previous[1]) / (level - previous[0])
+            slope = secant if secant > 0 else slope
+        new_level = min(max(level - excess / slope, 0.5 * level), 1.5 * level)
+        with open(folder / "rounds.txt", "a") as trace:
+            trace.write(f"round {round_}: {frequency:.6e} Hz, {level:.6f} V, core {core['load'].conductance:.6e} S, "
+                        f"loss {conductance:.6e} S, slope {slope:.6e} S/V, Im Y zero {new_frequency:.6e} Hz\n")
+        previous = (level, excess)
+        tail_current = core["supply_current"] - whole.IREF
+        top = core["top"]
+        settled = abs(new_frequency / frequency - 1) < TOLERANCE and abs(new_level / level - 1) < AMPLITUDE_TOLERANCE
+        # Late rounds take half a step, because the swing and the varactor's capacitance can otherwise
+        # hold the frequency flipping between two answers.
+        if round_ >= DAMPED_FROM and not settled:
+            new_level = level + (new_level - level) / 2
+        frequency, level = new_frequency, new_level
+        if settled:
+            break
+    else:
+        raise ModelError(f"code {code} at {vctrl} V did not settle in {ITERATIONS} rounds")
+    return Point(code=code, vctrl=vctrl, vdd=vdd, frequency=frequency, amplitude=level,
+                 common_mode=core["common_mode"], tail_current=tail_current, supply_swing=top,
+                 bound=amplitude(tail_current, conductance, top),
+                 quality=quality(frequency, coil, whole_load), conductance=conductance, loads=loads, rounds=round_)
+
+
+def frequency_held(folder, header, netlist, coil, point, **change):
+    """Im Y zero from one block run at a settled point's swing and frequency, with a control or code changed.
+
+    The swing is held, so a tuning gain from it leaves out the swing's own change with the control.
+    """
+    drive = Drive(point.amplitude, point.frequency, point.vdd, code=point.code, vctrl=point.vctrl, top=point.supply_swing)
+    drive = replace(drive, **change)
+    routing = routing_loads()
+    runs = measure_blocks(folder, drive, header, netlist, routing)
+    load = sum((runs[name] for name in PASSIVE), routing_load(routing)) + Load(0.0, runs["core"].capacitance)
+    return resonance(coil, load, point.frequency)
+
+
+def tuning_gain(folder, header, netlist, coil, point, step=0.1):
+    """df/dvctrl in Hz/V about the point, from the control step either side at the point's swing."""
+    low = frequency_held(folder / "below", header, netlist, coil, point, vctrl=point.vctrl - step)
+    high = frequency_held(folder / "above", header, netlist, coil, point, vctrl=point.vctrl + step)
+    return (high - low) / (2 * step)

@@ -1,0 +1,158 @@
+# ----------------------------------------------------------------------
+# test_model.py    tank equations and block-run reading of the model
+# ----------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ossra import model, whole
+
+CASES = Path(__file__).parent / "cases"
+
+
+def bare_coil(inductance=6e-9, resistance=0.0):
+    return model.Coil(inductance=inductance, resistance=resistance, c_series=0.0, c_oxide=0.0,
+                      c_substrate=0.0, r_substrate=math.inf)
+
+
+# ---------------------------------------------------------------- frequency
+
+def test_lossless_tank_resonates_at_one_over_root_lc():
+    inductance, capacitance = 6e-9, 700e-15
+    found = model.resonance(bare_coil(inductance), model.Load(0.0, capacitance), guess=2.3e9)
+    assert found == pytest.approx(1 / (2 * math.pi * math.sqrt(inductance * capacitance)), rel=1e-7)
+
+
+def test_series_loss_lowers_frequency_as_in_closed_form():
+    # L in series with R, C across: Im Y = 0 at omega^2 = 1/(LC) - (R/L)^2
+    inductance, resistance, capacitance = 6e-9, 40.0, 700e-15
+    found = model.resonance(bare_coil(inductance, resistance), model.Load(0.0, capacitance), guess=2.3e9)
+    expected = math.sqrt(1 / (inductance * capacitance) - (resistance / inductance) ** 2) / (2 * math.pi)
+    lossless = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    assert found == pytest.approx(expected, rel=1e-7)
+    assert lossless - found == pytest.approx(lossless - expected, rel=1e-3)
+
+
+def test_coil_series_capacitance_adds_to_the_load():
+    coil = model.Coil(6e-9, 0.0, 100e-15, 0.0, 0.0, math.inf)
+    assert model.resonance(coil, model.Load(0.0, 600e-15)) == pytest.approx(
+        model.resonance(bare_coil(), model.Load(0.0, 700e-15)), rel=1e-7)
+
+
+def test_substrate_branch_is_halved_across_the_tank():
+    # Cox on each side into a grounded substrate: the two sides in series, Cox / 2 across tp and tn
+    coil = model.Coil(6e-9, 0.0, 0.0, 200e-15, 0.0, 1e-9)
+    assert model.resonance(coil, model.Load(0.0, 600e-15)) == pytest.approx(
+        model.resonance(bare_coil(), model.Load(0.0, 700e-15)), rel=1e-6)
+
+
+def test_no_resonance_near_the_guess_fails():
+    with pytest.raises(model.ModelError):
+        model.resonance(bare_coil(), model.Load(0.0, 700e-15), guess=1e9)
+
+
+def test_quality_of_a_parallel_tank():
+    inductance, capacitance, resistance = 6e-9, 700e-15, 600.0
+    load = model.Load(1 / resistance, capacitance)
+    frequency = model.resonance(bare_coil(inductance), load)
+    assert model.quality(frequency, bare_coil(inductance), load) == pytest.approx(
+        resistance * math.sqrt(capacitance / inductance), rel=1e-6)
+
+
+# ---------------------------------------------------------------- amplitude
+
+def test_amplitude_current_limited():
+    assert model.amplitude(1e-3, 1 / 600, 1.2) == pytest.approx(4 / math.pi * 1e-3 * 600)
+
+
+def test_amplitude_supply_limited():
+    assert model.amplitude(1e-3, 1 / 600, 0.5) == 0.5
+
+
+def test_amplitude_takes_the_smaller_in_both_orders():
+    current_limited = 4 / math.pi * 2e-3 * 300
+    assert model.amplitude(2e-3, 1 / 300, current_limited + 0.1) == pytest.approx(current_limited)
+    assert model.amplitude(2e-3, 1 / 300, current_limited - 0.1) == pytest.approx(current_limited - 0.1)
+
+
+def test_amplitude_from_no_current_fails():
+    with pytest.raises(model.ModelError):
+        model.amplitude(0.0, 1 / 600, 1.2)
+
+
+# ---------------------------------------------------------------- block runs
+
+def block_table(frequency, amplitude, loads, common_mode=0.6, cycles=model.CYCLES, points=400):
+    """Columns as the block run writes them, for blocks of known conductance and capacitance a side."""
+    time = np.arange(cycles * points + 1) / (points * frequency)
+    omega = 2 * math.pi * frequency
+    swing = amplitude / 2 * np.sin(omega * time)
+    slope = amplitude / 2 * omega * np.cos(omega * time)
+    columns = [time, common_mode + swing, common_mode - swing]
+    for conductance, capacitance in loads:
+        columns += [conductance * swing + capacitance * slope, -(conductance * swing + capacitance * slope)]
+    columns += [np.full_like(time, -1.4e-3), np.full_like(time, 1.23)]
+    return np.column_stack(columns)
+
+
+def test_block_loads_read_conductance_and_capacitance_with_their_signs():
+    sides = [(-4e-3, 800e-15), (2e-6, 80e-15), (2e-4, 350e-15), (2e-5, 8e-15)]
+    result = model.block_loads(block_table(2.44e9, 1.0, sides), 2.44e9)
+    for block, (conductance, capacitance) in zip(model.BLOCKS, sides):
+        # a side's load across tp and tn is half of it, the two sides in series
+        assert result[block].conductance == pytest.approx(conductance / 2, rel=1e-3)
+        assert result[block].capacitance == pytest.approx(capacitance / 2, rel=1e-3)
+    assert result["common_mode"] == pytest.approx(0.6, rel=1e-6)
+    assert result["supply_current"] == pytest.approx(1.4e-3)
+    assert result["amplitude"] == pytest.approx(1.0, rel=1e-4)
+
+
+def test_block_run_too_short_fails():
+    table = block_table(2.44e9, 1.0, [(0, 1e-15)] * 4, cycles=model.SETTLE + 2)
+    with pytest.raises(model.ModelError):
+        model.block_loads(table, 2.44e9)
+
+
+@pytest.mark.parametrize("name", ["blocks_missing.txt", "blocks_garbled.txt", "blocks_short_row.txt"])
+def test_missing_or_garbled_block_run_fails(name):
+    with pytest.raises(whole.RunError):
+        whole.read_columns(CASES / name, 4 + 2 * len(model.BLOCKS))
+
+
+# ---------------------------------------------------------------- circuit files
+
+def test_coil_elements_of_the_generated_coil():
+    values = model.coil_elements((Path(model.ROOT) / "circuit/coil.sp").read_text())
+    assert values["l1"] == pytest.approx(6.0039e-9)
+    assert values["coxp"] == pytest.approx(135.783e-15)
+    assert values["rsip"] == pytest.approx(485.6)
+
+
+def test_netlist_without_a_coil_fails():
+    with pytest.raises(model.ModelError):
+        model.coil_elements(".subckt other a b\nr1 a b 1k\n.ends\n")
+
+
+def test_routing_loads_of_the_top_level():
+    loads = model.routing_loads()
+    assert loads["tp"] == pytest.approx(16e-15) and loads["tn"] == pytest.approx(15e-15)
+
+
+def test_routing_without_a_tank_load_fails(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt ossra_vco vdd vss tp tn outp outn top\nctop top vss 8f\n.ends ossra_vco\n")
+    with pytest.raises(model.ModelError):
+        model.routing_loads(top)
+
+
+@pytest.mark.parametrize("text, value", [("16f", 16e-15), ("6.0039n", 6.0039e-9), ("485.6", 485.6), ("2meg", 2e6)])
+def test_spice_numbers(text, value):
+    assert model.spice_number(text) == pytest.approx(value)
+
+
+def test_spice_number_garbled_fails():
+    with pytest.raises(model.ModelError):
+        model.spice_number("16ff")

@@ -22,7 +22,7 @@ Ossra is a 2.4 GHz LC VCO hard IP on SKY130 for an industrial wireless sensor-no
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/ossra.toml` at the five corners (tt 1.80 V 27 C, ss_cold and ss_hot 1.71 V, ff_cold and ff_hot 1.89 V, at -40 C and 105 C), and the worst corner is named. The whole-circuit benches run on the extracted core: the pair, varactor, bank and tail drawn in Magic and extracted with their wiring capacitance, with the buffer's schematic (estimated loads) and the coil's lumped model. The block rows run on each block's extraction alone. The model and noise benches are not built yet, so no figure here comes from the model.
+The figures below come from `signoff run signoff/ossra.toml` at the five corners (tt 1.80 V 27 C, ss_cold and ss_hot 1.71 V, ff_cold and ff_hot 1.89 V, at -40 C and 105 C), and the worst corner is named. The whole-circuit benches run on the extracted core: the pair, varactor, bank and tail drawn in Magic and extracted with their wiring capacitance, with the buffer's schematic (estimated loads) and the coil's lumped model. The block rows run on each block's extraction alone. The model and noise benches take their parameters from block runs on the same extracted netlists, and the phase noise is an estimate from Leeson's form with the core's `.noise` at bias. `signoff run signoff/ossra.toml` ends SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives every figure at every corner with its source.
 
 | Row                                   | Limit                    | Result                           | Bench and corner            | Source    |
 |---------------------------------------|--------------------------|----------------------------------|-----------------------------|-----------|
@@ -37,8 +37,9 @@ The figures below come from `signoff run signoff/ossra.toml` at the five corners
 | Pushing, code 4, 0.9 V                | at most 20 MHz/V         | 17.8 MHz/V                       | pushing, ss_cold            | extracted |
 | Pushing, stretch                      | at most 8 MHz/V          | 17.8 MHz/V, missed               | pushing, ss_cold            | extracted |
 | Supply current                        | at most 7 mA at tt       | 1.93 mA                          | osc, tt                     | extracted |
-| Phase noise at 1 MHz                  | at most -110 dBc/Hz      | not built                        |                             | model     |
-| Model against transistors             | within 0.5%              | not built                        |                             | model     |
+| Phase noise at 1 MHz, estimate        | at most -110 dBc/Hz      | -112.4 dBc/Hz                    | noise, ss_hot               | model     |
+| Phase noise, stretch                  | at most -117 dBc/Hz      | -112.4 dBc/Hz, missed            | noise, ss_hot               | model     |
+| Model against transistors, 8 codes    | within 0.5% at tt        | 0.045%                           | model, tt                   | model     |
 
 The project's own rows are met at every corner, on the same runs:
 
@@ -54,7 +55,7 @@ The project's own rows are met at every corner, on the same runs:
 | Buffer outputs, low and high level           | under 10%, over 90% of vdd | -2.4% and 101.4%    |
 | Buffer duty cycle                            | 40 to 60%           | 49.5%, ff_cold             |
 | Buffer outputs settled after enable          | at most 1000 ns     | 15 ns, ss_hot              |
-| Buffer alone, swing and duty cycle           | 400 mV, 40 to 60%   | 1747 mV ss_hot, 48.8% ff_cold |
+| Buffer alone, swing and duty cycle           | 400 mV, 40 to 60%   | 1584 mV and 46.3%, ss_cold    |
 | Pair's conductance against the coil's, ss_cold | at least 2.5      | 5.0                        |
 | Supply step, 20 to 60 ns after (stretch)     | at most 20 MHz/V    | 57.8 MHz/V, ff_cold, missed |
 
@@ -69,7 +70,7 @@ make osc
 make check
 ```
 
-`.ci/run` installs the system packages, calls `make check` and prints the run's wall and CPU time. `make crossings` runs the corner crossings, which CI does not run.
+`.ci/run` installs the system packages, calls `make check` and prints the run's wall and CPU time. `make crossings` runs the corner crossings, and `make plots` and `make layout-pictures` remake the datasheet's plots from the last `signoff run signoff/ossra.toml`; CI runs none of these.
 
 ## 4 Ports
 
@@ -97,10 +98,11 @@ The project needs these tools.
 | netgen 1.5    | layout against schematic, through `signoff`                            |
 | KLayout 0.30  | the kit's DRC deck, through `signoff`                                  |
 | SKY130 PDK    | device models, generators and rules, under `$PDK_ROOT/sky130A`         |
-| Python 3.11   | sizer, benches and tests, with numpy, scipy, matplotlib and pytest     |
+| Python 3.11   | sizer, model, benches and tests, with numpy, scipy, matplotlib and pytest |
+| KLayout Python | the layout pictures, through `$PYTHON_EXE` (a Python with the `klayout` module) |
 | make, patch   | the two commands above, and the planted faults                         |
 
-Only SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on the pending list `signoff/pending`, which holds every missed row with its figure and every part not built yet.
+Only SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on the pending list `signoff/pending`, which holds every missed row with its figure and every part not built yet. Every row of the specification is built and met, and the list is empty.
 
 ## 6 Files
 
@@ -109,9 +111,9 @@ Only SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that ever
 | `circuit/`           | one hand-written subcircuit a block, the generated coil, the top level |
 | `layout/`            | one Magic script a drawn block (pair, varactor, bank, tail)            |
 | `benches/`           | block decks and the whole-circuit command benches                      |
-| `ossra/`             | coil sizer, frequency meter, pushing extractor, whole-circuit runs, finger merge and its capacitance check |
+| `ossra/`             | coil sizer, first-harmonic model, core noise and Leeson's estimate, frequency meter, pushing extractor, whole-circuit runs, finger merge and its capacitance check |
 | `ossra/tank.toml`    | the sizer's inputs                                                     |
 | `signoff/`           | sign-off configurations (the VCO and each drawn block), the locked limits' copy and the pending list |
 | `sweeps/`            | the corner crossings, run by `make crossings` outside CI               |
 | `tests/`             | pytest cases, their input files and the planted faults                 |
-| `doc/`               | design review, design failures, attempts on rows and plots             |
+| `doc/`               | datasheet, design review, design failures, attempts on rows, and the plots with their scripts |

@@ -73,3 +73,17 @@ Magic writes one device a finger, and a 100 ns steady run at tt took 64.9 s on t
 ## 18 Bank probes lost in the extraction
 
 signoff names only the nets that netgen matches uniquely, and the units of one bit are interchangeable, so the plates of the bit 1 and bit 2 units come out unnamed and `v(xdut.xunit1a.plate_a)` failed on the extraction. The bank bench probes the bit 0 unit, the only unit whose nets keep their names.
+
+## 19 Model amplitude from the current limit
+
+The first model took the tank's swing as the smaller of (4/pi) I_tail R_p and the supply-limited swing. At tt, code 4 and 0.9 V that gave 898 mV against the transistors' 1044 mV, and because the varactor's first-harmonic capacitance grows with swing, the model ran 1.2% high. The core's first-harmonic current exceeds (4/pi) I_tail, since its switching is soft and top moves at 2f0. The model now finds the swing where the core's own first-harmonic conductance from its block run cancels the tank's loss, by secant steps on the block runs, and prints the old bound beside it. Code 4 then agrees with the transistors within 0.02% (`signoff sim signoff/ossra.toml model --corner tt`, extracted core).
+
+## 20 Common mode of the model's block runs
+
+The passive blocks were first driven about the common mode found by the core's run alone. The bank's hold resistors and the buffer pull the tank's mean a little, and the model ran 0.17% low at tt. All four blocks now sit across one ideal drive, each read through its own sense sources, with the common mode floating on a small capacitor, so the blocks set it together as in the tank.
+
+A secant step that mixed two rounds at different frequencies once turned its slope negative at ff_cold and stopped the run. The step now falls back on the core's own -G/A slope whenever the secant slope is not positive.
+
+## 21 Buffer bench driven above the smallest swing
+
+The buffer-alone bench drove 0.42 V a side, the smallest swing of the schematic. On the extracted core the ss_hot swing is 0.39 V a side (osc, 780 mV differential, and the model, 785 mV). The drive is now 0.37 V a side about 0.60 V, and the buffer alone still gives at least 1584 mV and 46.3% duty (ss_cold, `signoff sim signoff/ossra.toml buffer`).
