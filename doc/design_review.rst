@@ -50,7 +50,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - serious
      - The model solves Im Y = 0 with the whole pi-network, each block's first-harmonic conductance and capacitance from its own run, and the top level's routing loads. The swing is the balance of the core's conductance against the tank's loss (section 5).
      - model bench ``model_agreement`` at tt; ``tests/test_model.py`` (lossless and lossy tanks in closed form)
-     - largest error 0.045% over the eight codes at tt (code 0)
+     - largest error 0.052% over the eight codes at tt (code 0)
    * - 6
      - vctrl has no AC ground, so the varactors' 2f0 charge puts about 0.4 V of ripple on it.
      - serious
@@ -62,7 +62,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - serious
      - Short runs from the operating point with one 3 ps maximum step, 100 ns for osc and pushing and 50 ns for bands and msb, each after two 30 ns preset runs. Band runs go to parallel workers and share one preset for each control voltage, and the drawn blocks run on merged netlists (case 24).
      - CI prints each bench's wall time and the run's CPU time
-     - in ``.ci/run`` on a clean clone with 8 cores: osc 6.5 to 7.1 minutes a corner (the longest), bands 3.2 to 4.1, pushing 3.0 to 3.6; ``make check`` 954 s and 106 CPU-minutes
+     - in ``.ci/run`` on a clean clone with 8 cores, with the model and noise benches: osc 5.7 to 6.5 minutes a corner (the longest), bands 2.2 to 3.8, pushing 2.7 to 3.5, model 1.7 at tt, noise at most 0.4; ``make check`` 897 s and 98 CPU-minutes
    * - 8
      - Mtail's gate capacitance dwarfs a MIM sized alone, so the filter corner falls to 0.1 to 0.25 MHz.
      - serious
@@ -286,7 +286,7 @@ Each block was timed on its own in the whole circuit with a 100 ns steady osc ru
      - 54.8 s
      - 2.78
 
-The merged netlists and Magic's give the same frequency in that run (2439.584 MHz). The whole ``.ci/run`` on a clean clone, with the layouts, their extraction, pytest and all five sign-off configurations, took 954 s and 106 CPU-minutes on 8 cores, against the budget of 30 minutes and 120 CPU-minutes. The schematic of the same design runs at 2620.6 MHz, because the coil is sized for the drawn wiring (failure note 16).
+The merged netlists and Magic's give the same frequency in that run (2439.584 MHz). The whole ``.ci/run`` on a clean clone, with the layouts, their extraction, pytest and all five sign-off configurations, took 954 s and 106 CPU-minutes on 8 cores, against the budget of 30 minutes and 120 CPU-minutes. With the model and noise benches and their fault added (section 5) it took 897 s and 98 CPU-minutes. Clean-clone runs of the earlier commits on this machine spread from 99 to 106 CPU-minutes, so the new benches' cost, about 10 CPU-minutes when run alone with ``signoff sim``, cannot be read from the difference. The schematic of the same design runs at 2620.6 MHz, because the coil is sized for the drawn wiring (failure note 16).
 
 4 Corner crossings
 ==================
@@ -388,6 +388,6 @@ On the extracted core every row holds at the three crossings. ``function_typical
 
 The model (``ossra/model.py``) puts the pair with the tail, the varactor, the bank and the buffer across one ideal sinusoidal drive of the tank's swing, each through its own sense sources, and takes each block's first-harmonic conductance and capacitance from its current over eight whole cycles. The common mode floats on 1 pF, so the blocks set it together. The coil's series resistance comes from a DC run of the kit's met5 resistor at the corner, and its other elements from the generated pi-model. The frequency is the zero of Im Y across tp and tn, and the swing is where the core's conductance cancels the tank's loss. Both are iterated with fresh block runs until the frequency moves under 0.015% and the swing under 0.2%, in four to eight rounds. Failure notes 19 and 20 record the two first versions, which were 1.2% and 0.17% off.
 
-In ``signoff run signoff/ossra.toml`` the model bench agrees with the whole extracted circuit within 0.045% over the eight codes at tt, and the model's band edges lie within 0.09% of the bands bench. The noise bench estimates -115.8 dBc/Hz at tt and -112.4 dBc/Hz at ss_hot at 1 MHz offset. The plan's targets of -120 and -115 dBc/Hz are missed by 4.2 and 2.6 dB, although the specification's limit of -110 holds at every corner. The core's noise factor at bias is 4.0 to 11.2, because at the operating point both pairs conduct fully, and the estimate counts their noise over the whole cycle. The pair's four devices make nearly all of it. The planted fault ``coil_metal_layer`` writes the coil's resistance on met4 and moves the estimate to -107.0 dBc/Hz at ss_hot and -110.5 at tt, so ``phase_noise`` fails.
+In ``signoff run signoff/ossra.toml`` the model bench agrees with the whole extracted circuit within 0.052% over the eight codes at tt, and the model's band edges lie within 0.09% of the bands bench. The noise bench estimates -115.8 dBc/Hz at tt and -112.4 dBc/Hz at ss_hot at 1 MHz offset. The plan's targets of -120 and -115 dBc/Hz are missed by 4.2 and 2.6 dB, although the specification's limit of -110 holds at every corner. The core's noise factor at bias is 4.0 to 11.2, because at the operating point both pairs conduct fully, and the estimate counts their noise over the whole cycle. The pair's four devices make nearly all of it. The planted fault ``coil_metal_layer`` writes the coil's resistance on met4 and moves the estimate to -107.0 dBc/Hz at ss_hot and -110.5 at ff_hot, so ``phase_noise`` fails at both.
 
-The model bench takes 141 s at tt and the noise bench 13 to 28 s a corner in the same run, where every bench runs side by side on 8 cores.
+In ``.ci/run`` on a clean clone the model bench took 101 s at tt and the noise bench 15 to 22 s a corner, with every bench running side by side on 8 cores.

@@ -39,7 +39,7 @@ The figures below come from `signoff run signoff/ossra.toml` at the five corners
 | Supply current                        | at most 7 mA at tt       | 1.93 mA                          | osc, tt                     | extracted |
 | Phase noise at 1 MHz, estimate        | at most -110 dBc/Hz      | -112.4 dBc/Hz                    | noise, ss_hot               | model     |
 | Phase noise, stretch                  | at most -117 dBc/Hz      | -112.4 dBc/Hz, missed            | noise, ss_hot               | model     |
-| Model against transistors, 8 codes    | within 0.5% at tt        | 0.045%                           | model, tt                   | model     |
+| Model against transistors, 8 codes    | within 0.5% at tt        | 0.052%                           | model, tt                   | model     |
 
 The project's own rows are met at every corner, on the same runs:
 

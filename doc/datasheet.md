@@ -84,6 +84,9 @@ The table gives the frequency at code 4 and 0.9 V and the reach of all eight cod
 | Highest frequency, code 0, 0.3 V (MHz)   | 2623.5 | 2642.1  | 2606.8 | 2606.4  | 2584.1 | at least 2483.5            | extracted, bands |
 | Least overlap of adjacent codes (MHz)    | 43.0   | 30.0    | 37.2   | 41.5    | 53.2   | at least 1                 | extracted, bands |
 | 2f0 ripple on vctrl (mV)                 | 1.8    | 2.0     | 1.1    | 2.7     | 1.6    | at most 10 (own row)       | extracted, bands |
+| Code 4 range, 1.5 to 0.3 V (MHz)         | 2381.9 to 2463.2 | 2379.3 to 2452.9 | 2323.3 to 2408.9 | 2402.2 to 2475.4 | 2369.2 to 2454.8 |  | extracted, bands |
+| Mean tuning gain over 0.3 to 1.5 V, code 4 (MHz/V) | -67.8 | -61.3 | -71.4 | -61.0 | -71.3 |               | extracted, bands |
+| Mean tuning gain, codes 7 to 0 (MHz/V)   | -61.9 to -77.5 | -55.3 to -71.4 | -63.2 to -83.9 | -56.4 to -68.5 | -65.8 to -79.9 | | extracted, bands |
 
 Under mismatch, codes 3 and 4 overlap by 45.9 to 46.9 MHz in ten samples with fixed seeds at tt (extracted, `msb`, limit at least 1 MHz).
 
@@ -91,9 +94,9 @@ The model gives each code's tuning gain at 0.9 V and its range over 0.3 to 1.5 V
 
 | Code | Frequency at 0.9 V (MHz) | Tuning gain (MHz/V) | Range over 0.3 to 1.5 V (MHz) | Differential swing (mV) |
 |------|--------------------------|---------------------|-------------------------------|-------------------------|
-| 0    | 2596.4                   | -100.4              | 2532.8 to 2625.2              | 1156                    |
-| 1    | 2554.3                   | -97.1               | 2492.7 to 2581.8              | 1134                    |
-| 2    | 2514.4                   | -93.9               | 2454.3 to 2540.4              | 1113                    |
+| 0    | 2596.6                   | -100.4              | 2532.8 to 2625.3              | 1157                    |
+| 1    | 2554.2                   | -97.1               | 2492.7 to 2581.8              | 1133                    |
+| 2    | 2514.2                   | -94.0               | 2454.3 to 2540.4              | 1112                    |
 | 3    | 2475.8                   | -91.2               | 2417.6 to 2500.9              | 1090                    |
 | 4    | 2439.1                   | -88.5               | 2382.5 to 2463.1              | 1068                    |
 | 5    | 2404.0                   | -86.0               | 2348.8 to 2426.9              | 1046                    |
@@ -106,22 +109,22 @@ The plot is made by `make plots` (`doc/figures/tuning.py`) from the typical-corn
 
 ### 4.2 Model against transistors
 
-The model finds the frequency as the zero of Im Y across tp and tn, with the coil's whole pi-network, each block's first-harmonic conductance and capacitance from its own run, and the top level's routing loads. Each block sits across one ideal sinusoidal drive of the tank's swing, with the common mode floating so that the blocks set it together. The swing is where the core's first-harmonic conductance cancels the tank's loss, found by iteration with the capacitances. The bound min((4/pi) I_tail R_p, V(top)) is printed beside it and reads 838 to 993 mV at tt, under the balance's 1003 to 1156 mV, because the core's first-harmonic current exceeds (4/pi) I_tail.
+The model finds the frequency as the zero of Im Y across tp and tn, with the coil's whole pi-network, each block's first-harmonic conductance and capacitance from its own run, and the top level's routing loads. Each block sits across one ideal sinusoidal drive of the tank's swing, with the common mode floating so that the blocks set it together. The swing is where the core's first-harmonic conductance cancels the tank's loss, found by iteration with the capacitances. The bound min((4/pi) I_tail R_p, V(top)) is printed beside it and reads 839 to 993 mV at tt, under the balance's 1003 to 1157 mV, because the core's first-harmonic current exceeds (4/pi) I_tail.
 
 The table compares the model with the whole extracted circuit at the eight codes and 0.9 V at tt (bench `model`). The specification allows at most 0.5%.
 
 | Code | Model (MHz) | Transistors (MHz) | Error   |
 |------|-------------|-------------------|---------|
-| 0    | 2596.434    | 2595.260          | +0.045% |
-| 1    | 2554.306    | 2553.827          | +0.019% |
-| 2    | 2514.438    | 2514.134          | +0.012% |
-| 3    | 2475.763    | 2476.064          | -0.012% |
-| 4    | 2439.133    | 2439.530          | -0.016% |
+| 0    | 2596.607    | 2595.260          | +0.052% |
+| 1    | 2554.170    | 2553.827          | +0.013% |
+| 2    | 2514.244    | 2514.134          | +0.004% |
+| 3    | 2475.762    | 2476.064          | -0.012% |
+| 4    | 2439.111    | 2439.530          | -0.017% |
 | 5    | 2403.993    | 2404.378          | -0.016% |
 | 6    | 2370.177    | 2370.537          | -0.015% |
 | 7    | 2337.584    | 2337.920          | -0.014% |
 
-The largest error is 0.045% (model, `model_agreement`, tt). At the band edges the model lies within 2.2 MHz (0.09%) of the transistors at every code (the plot script's comparison, tt). At the other corners the model was run only at code 4 and 0.9 V, by the noise bench, and lies within 0.07% of osc at ss_cold and ss_hot and 0.13% at ff_hot. At ff_cold, where the swing is largest, it lies 0.54% high (2466.3 against 2453.0 MHz).
+The largest error is 0.052% (model, `model_agreement`, tt). At the band edges the model lies within 2.2 MHz (0.09%) of the transistors at every code (the plot script's comparison, tt). At the other corners the model was run only at code 4 and 0.9 V, by the noise bench, and lies within 0.07% of osc at ss_cold and ss_hot and 0.13% at ff_hot. At ff_cold, where the swing is largest, it lies 0.55% high (2466.4 against 2453.0 MHz).
 
 ### 4.3 Swing, start-up and current
 
@@ -162,8 +165,8 @@ The table gives the estimate at 1 MHz offset with what it was made from (model, 
 
 | Figure                                   | tt     | ss_cold | ss_hot | ff_cold | ff_hot | Limit                        |
 |------------------------------------------|--------|---------|--------|---------|--------|------------------------------|
-| Frequency (MHz)                          | 2439.1 | 2433.1  | 2388.6 | 2466.3  | 2428.2 |                              |
-| Swing, peak differential (mV)            | 1068   | 1161    | 785    | 1309    | 969    |                              |
+| Frequency (MHz)                          | 2439.1 | 2433.0  | 2388.6 | 2466.4  | 2428.3 |                              |
+| Swing, peak differential (mV)            | 1068   | 1161    | 785    | 1310    | 969    |                              |
 | R_p, differential (ohm)                  | 553    | 588     | 399    | 786     | 551    |                              |
 | Loaded Q                                 | 5.72   | 6.13    | 4.07   | 8.19    | 5.73   |                              |
 | Noise factor                             | 7.16   | 3.96    | 4.94   | 11.16   | 6.83   |                              |
@@ -181,15 +184,15 @@ The coil is a square spiral on met5, sized by `python3 -m ossra.sizer` from `oss
 
 | Figure                               | Value                                         | Source                     |
 |--------------------------------------|-----------------------------------------------|----------------------------|
-| Turns, width, spacing                | 4, 12 um, 2 um                                | sizer                      |
-| Outer and inner size                 | 268.5 um, 160.5 um                            | sizer                      |
-| Spiral length                        | 3432 um                                       | sizer                      |
-| Inductance, differential             | 6.004 nH (6.60 nH seen at 2.442 GHz)          | sizer; coil bench at tt    |
+| Turns, width, spacing                | 4, 12 um, 2 um                                | model (sizer)              |
+| Outer and inner size                 | 268.5 um, 160.5 um                            | model (sizer)              |
+| Spiral length                        | 3432 um                                       | model (sizer)              |
+| Inductance, differential             | 6.004 nH (6.60 nH seen at 2.442 GHz)          | model (sizer); schematic, coil bench at tt |
 | Series resistance at 2.442 GHz       | 10.8 ohm tt, 6.5 to 16.1 ohm over the corners | schematic, coil bench      |
 | Q at 2.442 GHz                       | 5.64 tt, 4.11 ss_hot to 8.03 ff_cold          | schematic, coil bench      |
 | Self-resonance                       | 8.94 to 8.95 GHz (7.53 GHz in the sizer)      | schematic, coil bench      |
-| R_tank, differential                 | 570.7 ohm (sizer), 589.8 ohm (netlist at tt)  | sizer                      |
-| Capacitance, differential            | 74.4 fF (Cs 40.4 fF, Cox 135.8 fF a port)     | sizer                      |
+| R_tank, differential                 | 570.7 ohm (sizer), 589.8 ohm (netlist at tt)  | model (sizer)              |
+| Capacitance, differential            | 74.4 fF (Cs 40.4 fF, Cox 135.8 fF a port)     | model (sizer)              |
 
 The sizer maximises the coil's R_tank at the carrier under the self-resonance bound and the tuning constraints of the inductor paper's section 7 (eqs. 17 and 19). The tank must reach from 2.27 to 2.66 GHz at tt, with the whole fixed capacitance of 0.78 pF a side and a tunable ratio of 2.8 from the bank and varactor runs. The plot shows the trade-off that it resolves: each point is the best R_tank for a required tuning range, and a wider range costs R_tank. The design sits at f_max/f_min = 1.17.
 
@@ -199,7 +202,7 @@ The plot is made by `make coil` (`python3 -m ossra.sizer --write circuit/coil.sp
 
 ## 6 Area
 
-The four core blocks are drawn by the Magic scripts in `layout/`. Each passes Magic's rules and the kit's KLayout deck with no error and matches its schematic in netgen. The areas are signoff's `CELL.area_um2` from `signoff run signoff/BLOCK.toml`. The buffer is not drawn, and the coil's area is its outer size squared from the sizer.
+The four core blocks are drawn by the Magic scripts in `layout/`. Each passes Magic's rules and the kit's KLayout deck with no error and matches its schematic in netgen. The areas are signoff's `CELL.area_um2` from `signoff run signoff/BLOCK.toml` (extracted, from the drawn layout). The buffer is not drawn, and the coil's area is its outer size squared from the sizer (model).
 
 | Block        | Area          | Source                                 |
 |--------------|---------------|----------------------------------------|
@@ -208,7 +211,7 @@ The four core blocks are drawn by the Magic scripts in `layout/`. Each passes Ma
 | vco_bank     | 6412 um2      | `signoff run signoff/vco_bank.toml`    |
 | vco_tail     | 10136 um2     | `signoff run signoff/vco_tail.toml`    |
 | core         | 0.026 mm2     | sum of the four                        |
-| coil         | 0.072 mm2     | sizer, 268.5 um outer size             |
+| coil         | 0.072 mm2     | model (sizer), 268.5 um outer size     |
 
 The pictures below are made by `make layout-pictures` (`doc/figures/layout.py`, KLayout with the kit's layer colours) from the GDS files that `make layout` writes.
 
@@ -232,7 +235,7 @@ Headroom binds at ss_cold and 1.71 V. The table gives the DC operating point of 
 | pmos pair, a side          | saturated, near subthreshold | 0.95 V       | 85 mV  | 225 uA        |
 | footer                     | triode (switch)              | 2.6 mV       | 0.28 V | 366 uA        |
 
-Top sits at 1.69 V and the tank's common mode at 0.74 V. The tail is in triode only at this point. Once the swing builds, top falls and the tail keeps at least 372 mV of V_SD over the cycle, and its current is 1.26 mA. The core starts in 8.3 ns.
+Top sits at 1.69 V and the tank's common mode at 0.74 V. The point was printed by an ngspice run of the osc bench's operating-point deck at ss_cold on the extracted core, run by hand rather than by signoff. The tail is in triode only at this point. Once the swing builds, top falls and the tail keeps at least 372 mV of V_SD over the cycle, and its current is 1.26 mA. The core starts in 8.3 ns.
 
 ## 8 Limits of this data
 
