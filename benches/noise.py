@@ -2,7 +2,6 @@
 # noise.py    phase-noise estimate at code 4 and 0.9 V
 # ----------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -17,10 +16,7 @@ CURVE = np.logspace(4, 7, 13)
 
 def main():
     header, netlist, base = whole.signoff_paths()
-    try:
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError):
-        raise whole.RunError("SIGNOFF_TEMP is missing or not a number") from None
+    temperature = whole.corner_temperature()
 
     coil = model.read_coil(base / "coil", header, netlist)
     point = model.solve(base / "model", header, netlist, coil)

@@ -28,6 +28,14 @@ def logical_lines(text):
     return lines
 
 
+def spice_number(text):
+    """A SPICE value with its scale suffix, such as 16f or 2meg."""
+    number = NUMBER.match(text.strip())
+    if not number:
+        raise MergeError(f"{text!r} is not a number")
+    return float(number[1]) * SCALE.get((number[2] or "").lower(), 1.0)
+
+
 def parse_device(line):
     """(name, nodes, model, parameters) of an X line of four nodes and a MOSFET model, else None."""
     fields = line.split()
@@ -37,10 +45,10 @@ def parse_device(line):
     parameters = {}
     for field in fields[6:]:
         key, _, value = field.partition("=")
-        number = NUMBER.match(value)
-        if not number:
-            raise MergeError(f"parameter {field!r} is not a number in: {line}")
-        parameters[key.lower()] = float(number[1]) * SCALE.get((number[2] or "").lower(), 1.0)
+        try:
+            parameters[key.lower()] = spice_number(value)
+        except MergeError:
+            raise MergeError(f"parameter {field!r} is not a number in: {line}") from None
     if "w" not in parameters or "l" not in parameters:
         raise MergeError(f"device without w or l: {line}")
     return positional[0], positional[1:5], positional[5], parameters

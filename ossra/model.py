@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from ossra import whole
+from ossra import merge, whole
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -111,11 +111,10 @@ def read_subcircuit(text, name):
 
 
 def spice_number(text):
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
-    if not found:
-        raise ModelError(f"{text!r} is not a number")
-    return float(found.group(1)) * scale.get(found.group(2), 1.0)
+    try:
+        return merge.spice_number(text)
+    except merge.MergeError as error:
+        raise ModelError(str(error)) from None
 
 
 def coil_elements(netlist_text):
@@ -312,21 +311,24 @@ class Point:
     loads: dict = field(default_factory=dict)
     rounds: int = 0
 
-    @property
-    def capacitance(self):
-        return sum(load.capacitance for load in self.loads.values())
-
 
 def routing_load(loads):
     return Load(0.0, (loads["tp"] + loads["tn"]) / 4)
 
 
+def tank_loads(runs, routing):
+    """The loads of one block run across the tank: each block's and the routing's, the passive ones summed,
+    and the whole tank's, which takes the core's capacitance but leaves its conductance to the swing."""
+    loads = {"routing": routing_load(routing), **{block: runs[block] for block in BLOCKS}}
+    passive = sum((loads[name] for name in ("routing", *PASSIVE)), Load())
+    return loads, passive, passive + Load(0.0, loads["core"].capacitance)
+
+
 def solve(folder, header, netlist, coil, code=4, vctrl=0.9, vdd=None, start=None):
     """Frequency and amplitude of one setting, with every block run again until both settle.
 
-    The core's run leaves its common mode free, and the other blocks are driven about it. The amplitude is
-    where the core's first-harmonic conductance cancels the tank's loss, found by secant steps on the block
-    runs. The bound min((4/pi) I_tail R_p, V(top)) is kept beside it.
+    The amplitude is where the core's first-harmonic conductance cancels the tank's loss, found by secant
+    steps on the block runs. The bound min((4/pi) I_tail R_p, V(top)) is kept beside it.
     """
     vdd = whole.corner_vdd() if vdd is None else vdd
     routing = routing_loads()
@@ -336,30 +338,28 @@ def solve(folder, header, netlist, coil, code=4, vctrl=0.9, vdd=None, start=None
     for round_ in range(1, ITERATIONS + 1):
         runs = measure_blocks(folder / f"round{round_}", Drive(level, frequency, vdd, code=code, vctrl=vctrl, top=top),
                               header, netlist, routing)
-        loads = {"routing": routing_load(routing), **{block: runs[block] for block in BLOCKS}}
-        passive = sum((loads[name] for name in ("routing", *PASSIVE)), Load())
-        whole_load = passive + Load(0.0, loads["core"].capacitance)
-        core = {"load": loads["core"], **runs}
+        loads, passive, whole_load = tank_loads(runs, routing)
+        core = runs["core"].conductance
+        if core >= 0:
+            raise ModelError(f"the core gives no negative conductance at {level:.3f} V")
 
         # frequency: Im Y = 0; amplitude: the core's conductance against the tank's loss
         new_frequency = resonance(coil, whole_load, frequency)
         conductance = tank_admittance(2 * math.pi * new_frequency, coil, passive).real
-        excess = core["load"].conductance + conductance
-        if core["load"].conductance >= 0:
-            raise ModelError(f"the core gives no negative conductance at {level:.3f} V")
+        excess = core + conductance
         # Secant steps on the excess conductance. Where two rounds are too close, or the frequency moved
         # the loss more than the swing did, the core's own -G/A slope stands in.
-        slope = -core["load"].conductance / level
+        slope = -core / level
         if previous is not None and abs(level - previous[0]) >= AMPLITUDE_TOLERANCE * level:
             secant = (excess - previous[1]) / (level - previous[0])
             slope = secant if secant > 0 else slope
         new_level = min(max(level - excess / slope, 0.5 * level), 1.5 * level)
-        with open(folder / "rounds.txt", "a") as trace:
-            trace.write(f"round {round_}: {frequency:.6e} Hz, {level:.6f} V, core {core['load'].conductance:.6e} S, "
+        with open(folder / "rounds.txt", "w" if round_ == 1 else "a") as trace:
+            trace.write(f"round {round_}: {frequency:.6e} Hz, {level:.6f} V, core {core:.6e} S, "
                         f"loss {conductance:.6e} S, slope {slope:.6e} S/V, Im Y zero {new_frequency:.6e} Hz\n")
         previous = (level, excess)
-        tail_current = core["supply_current"] - whole.IREF
-        top = core["top"]
+        tail_current = runs["supply_current"] - whole.IREF
+        top = runs["top"]
         settled = abs(new_frequency / frequency - 1) < TOLERANCE and abs(new_level / level - 1) < AMPLITUDE_TOLERANCE
         # Late rounds take half a step, because the swing and the varactor's capacitance can otherwise
         # hold the frequency flipping between two answers.
@@ -371,7 +371,7 @@ def solve(folder, header, netlist, coil, code=4, vctrl=0.9, vdd=None, start=None
     else:
         raise ModelError(f"code {code} at {vctrl} V did not settle in {ITERATIONS} rounds")
     return Point(code=code, vctrl=vctrl, vdd=vdd, frequency=frequency, amplitude=level,
-                 common_mode=core["common_mode"], tail_current=tail_current, supply_swing=top,
+                 common_mode=runs["common_mode"], tail_current=tail_current, supply_swing=top,
                  bound=amplitude(tail_current, conductance, top),
                  quality=quality(frequency, coil, whole_load), conductance=conductance, loads=loads, rounds=round_)
 
@@ -384,9 +384,8 @@ def frequency_held(folder, header, netlist, coil, point, **change):
     drive = Drive(point.amplitude, point.frequency, point.vdd, code=point.code, vctrl=point.vctrl, top=point.supply_swing)
     drive = replace(drive, **change)
     routing = routing_loads()
-    runs = measure_blocks(folder, drive, header, netlist, routing)
-    load = sum((runs[name] for name in PASSIVE), routing_load(routing)) + Load(0.0, runs["core"].capacitance)
-    return resonance(coil, load, point.frequency)
+    _, _, whole_load = tank_loads(measure_blocks(folder, drive, header, netlist, routing), routing)
+    return resonance(coil, whole_load, point.frequency)
 
 
 def tuning_gain(folder, header, netlist, coil, point, step=0.1):

@@ -69,10 +69,18 @@ def signoff_paths():
 
 
 def corner_vdd():
+    return corner_number("SIGNOFF_VDD")
+
+
+def corner_temperature():
+    return corner_number("SIGNOFF_TEMP")
+
+
+def corner_number(name):
     try:
-        return float(os.environ["SIGNOFF_VDD"])
+        return float(os.environ[name])
     except (KeyError, ValueError):
-        raise RunError("SIGNOFF_VDD is missing or not a number") from None
+        raise RunError(f"{name} is missing or not a number") from None
 
 
 # ---------------------------------------------------------------- deck

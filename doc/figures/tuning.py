@@ -96,8 +96,7 @@ def sweep(code, header, netlist, coil, vdd, work, centre):
     """Model frequency in MHz over the control sweep.
 
     The sweep starts at the centre control from the centre code's point, as the model bench does, and runs
-    outward with each point started from its neighbour. From the default start, code 1 at 0.3 V was seen
-    toggling between two points until it ran out of rounds.
+    outward with each point started from its neighbour, so that each solve starts near its answer.
     """
     points = {CENTRE: centre} if code == CENTRE_CODE else {}
     for vctrl in sorted(SWEEP, key=lambda vctrl: abs(vctrl - CENTRE)):
@@ -111,7 +110,6 @@ def sweep(code, header, netlist, coil, vdd, work, centre):
 
 def solve(work, header, netlist, coil, code, vctrl, vdd, start=None):
     folder = work / f"code{code}/vctrl{vctrl:.1f}"
-    (folder / "rounds.txt").unlink(missing_ok=True)
     return model.solve(folder, header, netlist, coil, code=code, vctrl=vctrl, vdd=vdd, start=start)
 
 
