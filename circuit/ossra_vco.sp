@@ -2,7 +2,7 @@
 * ossra_vco.sp    Ossra VCO top level with estimated routing loads
 * ----------------------------------------------------------------------
 
-.subckt ossra_vco vdd vss en b0 b1 b2 vctrl iref outp outn
+.subckt ossra_vco vdd vss en hold b0 b1 b2 vctrl iref outp outn
 
 xpair   vdd vss top tp tn en        vco_pair
 xvar    tp tn vctrl vss             vco_varactor
@@ -10,6 +10,7 @@ xbank   tp tn b0 b1 b2 vss          vco_bank
 xtail   vdd vss iref top            vco_tail
 xbuf    vdd vss en tp tn outp outn  vco_buffer
 xcoil   tp tn vss                   coil
+xhold   vdd vss hold vctrl          vco_hold
 
 * routing loads
 * Estimates of the wiring between blocks and to the coil, which no block's

@@ -22,7 +22,7 @@ CM_CAP = 1e-12          # F, the core run's common-mode node
 PASSIVE = ("varactor", "bank", "buffer")
 
 # iteration
-ITERATIONS = 12
+ITERATIONS = 16
 TOLERANCE = 1.5e-4       # relative change of frequency that ends it, 3% of the agreement limit
 AMPLITUDE_TOLERANCE = 2e-3
 DAMPED_FROM = 4
@@ -161,6 +161,7 @@ class Drive:
     code: int = 4
     vctrl: float = 0.9
     top: float | None = None
+    third: complex = 0j     # third harmonic of V(tp) - V(tn), a phasor on the fundamental's time axis
 
 
 BLOCKS = ("core", "varactor", "bank", "buffer")
@@ -194,18 +195,24 @@ def block_lines(block, drive, loads):
 def block_deck(drive, header, netlist, loads):
     """Every block across one ideal drive, so that none loads another, each read through its own sense sources.
 
-    The drive floats on a small capacitor, so the blocks set the common mode as they do in the tank.
+    The drive floats on a small capacitor, so the blocks set the common mode as they do in the tank. Its
+    third harmonic is the tank's answer to the blocks' own third-harmonic current (see solve).
     """
     period = 1 / drive.frequency
     half = drive.amplitude / 2
+    third = abs(drive.third) / 2
+    # A sin(3 w t + phase) has the phasor A exp(j (phase - 90 degrees)).
+    phase = math.degrees(np.angle(drive.third)) + 90
     saves = ["v(tp)", "v(tn)", *(f"i(vs_{block}_{side})" for block in BLOCKS for side in "pn"), "i(vsup_core)", "v(top)"]
     ic = [f".ic v(top)={drive.top:.6f}"] if drive.top is not None else []
     return "\n".join([
         f"* blocks driven alone, {drive.amplitude:.4f} V at {drive.frequency / 1e9:.5f} GHz, code {drive.code}, vctrl {drive.vctrl} V",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f"vdp tp c sin(0 {half:.6f} {drive.frequency:.6e})",
-        f"vdn c tn sin(0 {half:.6f} {drive.frequency:.6e})",
+        f"vdp tp dp sin(0 {half:.6f} {drive.frequency:.6e})",
+        f"vdp3 dp c sin(0 {third:.6f} {3 * drive.frequency:.6e} 0 0 {phase:.4f})",
+        f"vdn c dn sin(0 {half:.6f} {drive.frequency:.6e})",
+        f"vdn3 dn tn sin(0 {third:.6f} {3 * drive.frequency:.6e} 0 0 {phase:.4f})",
         f"ccm c 0 {CM_CAP}",
         *(line for block in BLOCKS for line in block_lines(block, drive, loads)),
         *ic,
@@ -254,12 +261,15 @@ def block_loads(data, frequency):
     if abs(voltage) < 1e-3:
         raise ModelError("the block run has no drive across tp and tn")
     omega = 2 * math.pi * frequency
-    result = {}
+    result = {"third_current": 0j}
     for index, block in enumerate(BLOCKS):
         into_tp = phasor(time, data[:, 3 + 2 * index], frequency, first, last)
         into_tn = phasor(time, data[:, 4 + 2 * index], frequency, first, last)
         admittance = (into_tp - into_tn) / 2 / voltage
         result[block] = Load(admittance.real, admittance.imag / omega)
+        result["third_current"] += (phasor(time, data[:, 3 + 2 * index], 3 * frequency, first, last)
+                                    - phasor(time, data[:, 4 + 2 * index], 3 * frequency, first, last)) / 2
+    result["third_voltage"] = phasor(time, data[:, 1] - data[:, 2], 3 * frequency, first, last)
     result["common_mode"] = whole.cycle_mean(time, (data[:, 1] + data[:, 2]) / 2, first, last)
     result["supply_current"] = -whole.cycle_mean(time, data[:, -2], first, last)
     result["top"] = whole.cycle_mean(time, data[:, -1], first, last)
@@ -310,6 +320,7 @@ class Point:
     conductance: float
     loads: dict = field(default_factory=dict)
     rounds: int = 0
+    third: complex = 0j
 
 
 def routing_load(loads):
@@ -324,6 +335,21 @@ def tank_loads(runs, routing):
     return loads, passive, passive + Load(0.0, loads["core"].capacitance)
 
 
+def third_harmonic(frequency, coil, loads, runs, drive_third):
+    """The tank's third-harmonic voltage for the blocks' third-harmonic current.
+
+    The blocks' current is split into a source and their first-harmonic capacitance, which stands in
+    for their admittance at 3 f, and the source drives that capacitance with the coil and the routing.
+    A third harmonic across a tank tuned to f stores reactive energy that the fundamental must give
+    back, so it lowers the frequency (Groszkowski); the block runs see it through the drive.
+    """
+    omega = 6 * math.pi * frequency
+    blocks = 1j * omega * sum(runs[block].capacitance for block in BLOCKS)
+    linear = coil.admittance(omega) + loads["routing"].admittance(omega)
+    source = runs["third_current"] - blocks * drive_third
+    return -source / (linear + blocks)
+
+
 def solve(folder, header, netlist, coil, code=4, vctrl=0.9, vdd=None, start=None):
     """Frequency and amplitude of one setting, with every block run again until both settle.
 
@@ -334,11 +360,13 @@ def solve(folder, header, netlist, coil, code=4, vctrl=0.9, vdd=None, start=None
     routing = routing_loads()
     frequency, level = (start.frequency, start.amplitude) if start else (START_FREQUENCY, START_AMPLITUDE)
     top = start.supply_swing if start else None
+    third = start.third if start else 0j
     previous = None
     for round_ in range(1, ITERATIONS + 1):
-        runs = measure_blocks(folder / f"round{round_}", Drive(level, frequency, vdd, code=code, vctrl=vctrl, top=top),
-                              header, netlist, routing)
+        drive = Drive(level, frequency, vdd, code=code, vctrl=vctrl, top=top, third=third)
+        runs = measure_blocks(folder / f"round{round_}", drive, header, netlist, routing)
         loads, passive, whole_load = tank_loads(runs, routing)
+        new_third = third_harmonic(frequency, coil, loads, runs, third)
         core = runs["core"].conductance
         if core >= 0:
             raise ModelError(f"the core gives no negative conductance at {level:.3f} V")
@@ -356,16 +384,18 @@ def solve(folder, header, netlist, coil, code=4, vctrl=0.9, vdd=None, start=None
         new_level = min(max(level - excess / slope, 0.5 * level), 1.5 * level)
         with open(folder / "rounds.txt", "w" if round_ == 1 else "a") as trace:
             trace.write(f"round {round_}: {frequency:.6e} Hz, {level:.6f} V, core {core:.6e} S, "
-                        f"loss {conductance:.6e} S, slope {slope:.6e} S/V, Im Y zero {new_frequency:.6e} Hz\n")
+                        f"loss {conductance:.6e} S, slope {slope:.6e} S/V, Im Y zero {new_frequency:.6e} Hz, "
+                        f"third {abs(third):.6f} V at {math.degrees(np.angle(third)):.1f} deg\n")
         previous = (level, excess)
         tail_current = runs["supply_current"] - whole.IREF
         top = runs["top"]
-        settled = abs(new_frequency / frequency - 1) < TOLERANCE and abs(new_level / level - 1) < AMPLITUDE_TOLERANCE
+        settled = (abs(new_frequency / frequency - 1) < TOLERANCE and abs(new_level / level - 1) < AMPLITUDE_TOLERANCE
+                   and abs(new_third - third) < AMPLITUDE_TOLERANCE * level)
         # Late rounds take half a step, because the swing and the varactor's capacitance can otherwise
         # hold the frequency flipping between two answers.
         if round_ >= DAMPED_FROM and not settled:
             new_level = level + (new_level - level) / 2
-        frequency, level = new_frequency, new_level
+        frequency, level, third = new_frequency, new_level, new_third
         if settled:
             break
     else:
@@ -373,7 +403,8 @@ def solve(folder, header, netlist, coil, code=4, vctrl=0.9, vdd=None, start=None
     return Point(code=code, vctrl=vctrl, vdd=vdd, frequency=frequency, amplitude=level,
                  common_mode=runs["common_mode"], tail_current=tail_current, supply_swing=top,
                  bound=amplitude(tail_current, conductance, top),
-                 quality=quality(frequency, coil, whole_load), conductance=conductance, loads=loads, rounds=round_)
+                 quality=quality(frequency, coil, whole_load), conductance=conductance, loads=loads, rounds=round_,
+                 third=third)
 
 
 def frequency_held(folder, header, netlist, coil, point, **change):
@@ -381,7 +412,8 @@ def frequency_held(folder, header, netlist, coil, point, **change):
 
     The swing is held, so a tuning gain from it leaves out the swing's own change with the control.
     """
-    drive = Drive(point.amplitude, point.frequency, point.vdd, code=point.code, vctrl=point.vctrl, top=point.supply_swing)
+    drive = Drive(point.amplitude, point.frequency, point.vdd, code=point.code, vctrl=point.vctrl, top=point.supply_swing,
+                  third=point.third)
     drive = replace(drive, **change)
     routing = routing_loads()
     _, _, whole_load = tank_loads(measure_blocks(folder, drive, header, netlist, routing), routing)

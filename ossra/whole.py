@@ -109,7 +109,9 @@ def deck(setting, header, netlist):
         lines += [f"ven ens 0 pwl(0 0 {start:.6e} 0 {start + EDGE:.6e} {vdd})"]
     lines += [
         "ren ens en 100",
-        "xdut vdd 0 en b0 b1 b2 vctrl iref outp outn ossra_vco",
+        "vhold holds 0 0",
+        "rhold holds hold 100",
+        "xdut vdd 0 en hold b0 b1 b2 vctrl iref outp outn ossra_vco",
         f"cloadp outp 0 {LOAD}",
         f"cloadn outn 0 {LOAD}",
     ]
