@@ -14,7 +14,7 @@ module logic_tb;
     localparam real STEP_MHZ      = 38.0;     // fall from one code to the next
     localparam int  SHORT_WINDOW  = 128;
     localparam int  LONG_WINDOW   = 512;
-    localparam int  HOLD_WAIT     = 400;
+    localparam int  HOLD_WAIT     = 416;
     localparam int  BUDGET_CYCLES = 1920;     // 60 us at 32 MHz
     localparam int  WATCHDOG      = 20000;    // clk_ref cycles
     localparam int  RANDOM_CASES  = 8;

@@ -9,6 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ossra import whole  # noqa: E402
 
 STARTUP_STOP = 320e-9
+# The start-up run measures nanoseconds, not frequency, so it takes a coarser step than the meter's.
+STARTUP_STEP = 10e-12
 ENABLE_AT = 5e-9
 SETTLED = 0.9           # share of the steady swing that counts as started
 MINIMUM_SWING = 0.2     # V, least steady swing for which t90 is printed
@@ -17,7 +19,8 @@ DUTY_BOUNDS = (0.4, 0.6)
 
 
 def startup(base, header, netlist, swing):
-    setting = whole.Setting(stop=STARTUP_STOP, enable_at=ENABLE_AT, save=["tank", "en", "outp", "outn", "vddpin"])
+    setting = whole.Setting(stop=STARTUP_STOP, step=STARTUP_STEP, enable_at=ENABLE_AT,
+                            save=["tank", "en", "outp", "outn", "vddpin"])
     waves, vdd = whole.transient(base / "startup", setting, header, netlist)
     if swing < MINIMUM_SWING:
         print(f"startup: steady swing {swing * 1e3:.0f} mV is under {MINIMUM_SWING * 1e3:.0f} mV")
@@ -47,6 +50,13 @@ def main():
     header, netlist, base = whole.signoff_paths()
     figures = whole.steady_state(base / "code4", header, netlist)
     figures |= startup(base, header, netlist, figures["tank_mv"] / 1e3)
+    # the DC point that every steady run starts from, before the swing builds
+    point = whole.running_point(base / "point", whole.Setting(), header, netlist)
+    figures["op_top_v"] = point["op_top"]
+    figures["op_cm_v"] = point["op_cm"]
+    figures["op_tail_vsd_mv"] = (point["op_pin"] - point["op_top"]) * 1e3
+    figures["op_pmos_vsd_v"] = point["op_top"] - point["op_cm"]
+    figures["op_idd_ma"] = point["op_idd"] * 1e3
     idle = whole.standby(base / "standby", whole.Setting(), header, netlist)
     figures["idd_standby_ua"] = idle["op_idd"] * 1e6
     figures["buffer_standby_ua"] = idle["op_ibuf"] * 1e6

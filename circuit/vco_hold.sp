@@ -23,13 +23,15 @@ xtop1 mid_top holdb vdd     vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=12 ad=34.
 xtop2 end_top holdb mid_top vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
 
 * ---------------------------------------------------------------- divider
-* 46.4 um of 1.41 um poly in all: 199 uA at ff_cold, 1.89 V and res low, and
-* 2.9 kOhm seen from vctrl at tt.
+* 46.4 um of 1.41 um poly in all: 199 uA at ff_cold, 1.89 V and res low.
 * The bottom length sets the level. The heads and switches add about 1.5 um of
 * poly a side, so r = (l_bot + 1.47)/49.42 with the sum of both lengths held at
 * 46.4 um, which keeps the current and the switch share unchanged.
-xrtop end_top vctrl   vss sky130_fd_pr__res_high_po w=1.41 l=23.16
-xrbot vctrl   end_bot vss sky130_fd_pr__res_high_po w=1.41 l=23.24
+* r = 0.62 gives the largest least calibration margin over the five corners
+* (make hold-level, model): the control range reaches further below the hold
+* level than above it at 0.5.
+xrtop end_top vctrl   vss sky130_fd_pr__res_high_po w=1.41 l=17.23
+xrbot vctrl   end_bot vss sky130_fd_pr__res_high_po w=1.41 l=29.17
 
 * ---------------------------------------------------------------- bottom switch
 * Two in series for leakage with hold low.

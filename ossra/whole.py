@@ -230,6 +230,22 @@ def standby(folder, setting, header, netlist):
     return values
 
 
+def running_point(folder, setting, header, netlist):
+    """Operating point with en high: top, the tank's common mode, the tail gate and the supply current."""
+    lines, vdd = deck(setting, header, netlist)
+    text = "\n".join(lines + [
+        ".control", "set num_threads=1", "op",
+        "let top = v(xdut.top)", "let cm = (v(xdut.tp) + v(xdut.tn)) / 2", "let gate = v(xdut.xtail.gate)",
+        "let pin = v(vdd)", "let idd = -i(vsup)",
+        'echo "op_top = $&top"', 'echo "op_cm = $&cm"', 'echo "op_gate = $&gate"', 'echo "op_pin = $&pin"',
+        'echo "op_idd = $&idd"', "echo run_done = 1", ".endc", ".end"])
+    log = run_ngspice(folder, text)
+    values = {name: float(value) for name, value in re.findall(r"^(op_\w+) = (\S+)", log, re.M)}
+    if len(values) != 5:
+        raise RunError(f"operating point in {folder} printed {sorted(values)}")
+    return values
+
+
 def transient(folder, setting, header, netlist):
     lines, vdd = deck(setting, header, netlist)
     run_ngspice(folder, "\n".join(lines + control(setting, setting.save)))

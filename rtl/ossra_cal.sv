@@ -7,7 +7,7 @@
 module ossra_cal #(
     parameter int SHORT_WINDOW = 128,   // clk_ref periods a successive-approximation window
     parameter int LONG_WINDOW  = 512,   // clk_ref periods a nearer-code window
-    parameter int HOLD_WAIT    = 400,   // clk_ref periods from hold rising to the first window
+    parameter int HOLD_WAIT    = 416,   // clk_ref periods from hold rising to the first window
     parameter int BAND_WAIT    = 16     // clk_ref periods from a band change to the next window
 ) (
     input  logic       clk_ref,

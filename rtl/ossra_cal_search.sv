@@ -7,7 +7,7 @@
 module ossra_cal_search #(
     parameter int SHORT_WINDOW = 128,
     parameter int LONG_WINDOW  = 512,
-    parameter int HOLD_WAIT    = 400,
+    parameter int HOLD_WAIT    = 416,
     parameter int BAND_WAIT    = 16,
     parameter int COUNT_BITS   = 11
 ) (

@@ -14,7 +14,7 @@ from ossra import calibration, model, whole  # noqa: E402
 
 CONFIG = "sweeps/hold_level.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-SHARES = [0.44 + 0.02 * k for k in range(10)]
+SHARES = [0.50 + 0.02 * k for k in range(9)]
 CHANNELS = [float(channel) for channel in range(2400, 2484)]
 EDGES = (1.5, 0.3)
 LONG_WINDOW = 512
@@ -46,11 +46,14 @@ def corner_run():
                                            coil, points[code], vctrl=level)
                 for code in range(8) for level in levels}
         frequency = {key: future.result() / 1e6 for key, future in held.items()}
+    margins = []
     for share in SHARES:
         level = share * vdd
         bands = [calibration.Band(frequency[code, level], frequency[code, EDGES[0]], frequency[code, EDGES[1]])
                  for code in range(8)]
-        print(f"margin at r = {share:.3f}: {margin(bands):.3f} MHz")
+        margins.append(margin(bands))
+        print(f"margin at r = {share:.3f}: {margins[-1]:.3f} MHz")
+    print(f"largest_margin_mhz = {max(margins):.4f}")
 
 
 def main(argv=None):
@@ -69,7 +72,9 @@ def main(argv=None):
         command = ["signoff", "sim", CONFIG, "hold_sweep", "--corner", corner, "--out", str(out / corner)]
         done = subprocess.run(command, capture_output=True, text=True)
         (out / f"{corner}.log").write_text(done.stdout + done.stderr)
-        found = {float(m[1]): float(m[2]) for m in map(MARGIN.match, done.stdout.splitlines()) if m}
+        log = out / corner / "spec/hold_sweep" / corner / "command.log"
+        printed = log.read_text() if log.exists() else ""
+        found = {float(m[1]): float(m[2]) for m in map(MARGIN.match, printed.splitlines()) if m}
         if done.returncode != 0 or len(found) != len(SHARES):
             print(f"{' '.join(command)} failed; see {out / corner}.log")
             return 1
