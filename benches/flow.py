@@ -128,7 +128,7 @@ def main():
         print(f"# {corner}: setup {setup:.4f} ns, hold {hold:.4f} ns")
         figures[f"slack_{corner}_ns"] = min(setup, hold)
         if corner == "slow":
-            # cells and area_um2 count logic cells only: fill, decap and tap cells are left out
+            # cells and area_um2 count every cell but fill, decap and tap cells; antenna diodes count
             figures["cells"], figures["area_um2"] = flowreport.cell_usage(text)
 
     print(f"# route: {drc} DRC and {antenna} antenna violations")

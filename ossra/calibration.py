@@ -65,11 +65,15 @@ def check_bands(bands):
 
 
 def right_codes(channel, bands, count_mhz):
-    """The codes that a calibration may keep: the nearest at the hold level, and any other within one final
-    count of a tie with it."""
+    """The codes that a calibration may keep: the nearest at the hold level, and the other one too where the
+    channel lies within one final count of the tie between them.
+
+    Each of the two counts is whole, so their distances from the channel can each read up to a count off,
+    and a channel a count from the tie moves the two distances apart by two counts.
+    """
     distance = [abs(band.hold - channel) for band in bands]
     nearest = min(distance)
-    return {code for code, value in enumerate(distance) if value - nearest <= count_mhz}
+    return {code for code, value in enumerate(distance) if value - nearest <= 2 * count_mhz}
 
 
 def reach(channel, band):

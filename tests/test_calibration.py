@@ -22,10 +22,12 @@ def test_nearest_code_alone_away_from_a_tie():
 
 
 def test_both_codes_within_one_count_of_a_tie():
-    # 2462 lies 22 and 18 MHz away, 4 MHz apart, under one count
-    assert right_codes(2462.0, BANDS, COUNT) == {2, 3}
-    # 10 MHz apart is two counts
+    # the tie between codes 2 and 3 lies at 2460; 2464 is 4 MHz from it, under one count
+    assert right_codes(2464.0, BANDS, COUNT) == {2, 3}
+    assert right_codes(2456.0, BANDS, COUNT) == {2, 3}
+    # 5 MHz from the tie is over one count
     assert right_codes(2465.0, BANDS, COUNT) == {2}
+    assert right_codes(2455.0, BANDS, COUNT) == {3}
 
 
 def test_reach_takes_the_nearer_end_with_its_sign():
@@ -42,7 +44,7 @@ def test_judge_margin_failures_and_time():
                2452.0: Result(2452.0, 3, False, 57.5),
                2468.0: Result(2468.0, 3, False, 56.0)}
     verdict = judge(channels, results, [], BANDS, 512)
-    # 2468 wants code 2, and code 3 still reaches it with 22 MHz left
+    # 2468 lies 8 MHz past the tie and wants code 2; code 3 still reaches it with 22 MHz left
     assert verdict.failures == ["channel 2468: code 3, not 2"]
     assert verdict.margin_mhz == pytest.approx(20.0)
     assert verdict.time_us == pytest.approx(57.5)

@@ -1,0 +1,40 @@
+# ----------------------------------------------------------------------
+# constraints.sdc    clocks, ports and derates of ossra_cal
+# ----------------------------------------------------------------------
+
+current_design ossra_cal
+
+# ---------------------------------------------------------------- clocks
+
+# clk_ref at the top of its 16 to 40 MHz range. clk_div runs within 15%
+# of clk_ref during a calibration, so it is timed 15% faster.
+set ref_period 25.0
+set div_period [expr {$ref_period / 1.15}]
+
+create_clock -name clk_ref -period $ref_period [get_ports clk_ref]
+create_clock -name clk_div -period $div_period [get_ports clk_div]
+set_clock_uncertainty 0.2 [all_clocks]
+
+# Enable and acknowledge cross through two-flop synchronisers, and the count
+# bus is read only after the acknowledge has fallen, while it stands still.
+set_clock_groups -asynchronous -group {clk_ref} -group {clk_div}
+
+# ---------------------------------------------------------------- ports
+
+set inputs  [get_ports {rst_n start manual band_in[*]}]
+set outputs [all_outputs]
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+
+# band drives the bank's switch gates, about 0.2 pF on b2.
+set_load 0.2 $outputs
+
+set_input_delay  -clock clk_ref -max [expr {0.2 * $ref_period}] $inputs
+set_input_delay  -clock clk_ref -min 1.0 $inputs
+set_output_delay -clock clk_ref -max [expr {0.2 * $ref_period}] $outputs
+set_output_delay -clock clk_ref -min 0.0 $outputs
+
+# ---------------------------------------------------------------- derates
+
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05

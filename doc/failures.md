@@ -87,3 +87,19 @@ A secant step that mixed two rounds at different frequencies once turned its slo
 ## 21 Buffer bench driven above the smallest swing
 
 The buffer-alone bench drove 0.42 V a side, the smallest swing of the schematic. On the extracted core the ss_hot swing is 0.39 V a side (osc, 780 mV differential, and the model, 785 mV). The drive is now 0.37 V a side about 0.60 V, and the buffer alone still gives at least 1584 mV and 46.3% duty (ss_cold, `signoff sim signoff/ossra.toml buffer`).
+
+## 22 Model high at the largest swing
+
+At ff_cold, code 4 and 0.9 V the model ran 0.55% high (2466.4 against 2453.0 MHz in osc). A scratch copy of osc's steady deck that saved tp and tn showed a differential third harmonic of 70 mV on a 1332 mV fundamental, and a fundamental 1.8% larger than the model's, because the flattened crests let the fundamental grow for the same clipping. A third harmonic across a tank tuned to f stores reactive energy that the fundamental gives back, so it lowers the frequency, here by about 0.37% (Groszkowski's estimate from the same waveform). Held at the transistors' swing with no third harmonic, the model read still higher (2472.7 MHz), so the swing alone was not the cause. The model's drive now carries a third harmonic, found in each round from the blocks' own third-harmonic current and the coil and routing at 3f, so both the swing and the reactive balance follow it. Code 4 at 0.9 V now lies within 0.14% of osc at every corner (noise bench against osc, extracted core, each corner). The solve takes up to 11 rounds at ff_cold, so its limit went from 12 to 16 rounds.
+
+## 23 Hold settling over the first hold wait
+
+The logic first waited 320 reference periods (10 us at 32 MHz) after hold rose. Behind the plan's loop filter vco_hold settles within 5 mV in 10.5 us at ff_cold and 12.3 us at ss_hot, because the 200 uA ceiling binds at ff_cold (1.89 V, resistors at their low corner and cold), which leaves the divider's Thevenin resistance 41% higher at ss_hot. The settling follows (R1 + R_th) C1 ln(R_th dV / ((R1 + R_th) 5 mV)), so it cannot be shortened within the current ceiling. With the hold level moved to 0.62 of vdd (margin sweep) the worst settling is 12.6 us at ss_hot, and the wait is 416 periods (13 us at 32 MHz), which leaves the calibration at 59.3 us against 60 us (`signoff sim signoff/ossra.toml hold --corner ss_hot`, `python3 benches/logic.py`).
+
+## 24 Calibration testbench stalled on a sub-femtosecond delay
+
+The cal bench's divider first waited each stretch of VCO periods in one delay, cut short by a code change, and looped while more than a millionth of a period was left. A remainder under the 1 fs time step gave a delay of zero, so the loop never advanced time and the first run hung. The loop now stops once less than one time step is left.
+
+## 25 Calibration judged against half the tie window
+
+The cal bench first allowed both codes only where their distances from the channel differed by at most one final count. At ss_hot it then failed channel 2436 MHz, which lies 3.7 MHz from the tie between codes 2 and 3 with a count of 4.76 MHz. Each of the two long counts is whole and can read up to a count off, so a channel within one count of the tie moves the two distances apart by up to two counts. The judge now allows both codes where the distances differ by at most two counts, which is a channel within one final count of the tie. The channel's code is right under that rule, and ss_hot ends with no failure and a margin of 19.5 MHz (`signoff sim signoff/ossra.toml cal --corner ss_hot`).
