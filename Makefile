@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS   := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: setup osc layout layout-pictures plots extract crossings coil coil-check pytest check
+.PHONY: setup osc layout layout-pictures plots extract crossings hold-level cal-transistors coil coil-check flow pytest check
 
 # ---------------------------------------------------------------- set-up
 
@@ -16,6 +16,10 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not installed; see README.md"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
+	@for tool in iverilog vvp yosys openroad; do \
+	  command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; \
+	done
+	@test -d "$(FLOW_HOME)" || { echo "FLOW_HOME does not name the kit's OpenROAD flow"; exit 1; }
 
 # ---------------------------------------------------------------- main job
 
@@ -63,6 +67,25 @@ crossings: setup extract
 	$(PYTHON) sweeps/crossings.py --schematic --out build/crossings/schematic
 	$(PYTHON) sweeps/crossings.py --out build/crossings/extracted
 
+# ---------------------------------------------------------------- hold level, outside CI
+
+# Calibration margin on the model at each corner against the hold level's share of vdd.
+hold-level: setup extract
+	$(PYTHON) sweeps/hold_level.py
+
+# ---------------------------------------------------------------- calibration on transistors, outside CI
+
+# ossra_cal through d_cosim on the extracted core, two channels at tt, one ngspice thread each. The
+# final codes are judged against the cal bench's at tt, which is run first where its log is missing.
+CAL_TT := build/cal_tt/spec/cal/tt/logic/run.log
+
+cal-transistors: setup extract $(CAL_TT)
+	$(PYTHON) sweeps/cal_transistors.py --out build/cal_transistors --cal-log $(CAL_TT)
+	$(PYTHON) doc/figures/cal_transistors.py --run build/cal_transistors
+
+$(CAL_TT):
+	$(SIGNOFF) sim signoff/ossra.toml cal --corner tt --out build/cal_tt
+
 # ---------------------------------------------------------------- coil
 
 coil:
@@ -71,6 +94,12 @@ coil:
 coil-check:
 	$(PYTHON) -m ossra.sizer --write build/coil/coil.sp
 	cmp circuit/coil.sp build/coil/coil.sp
+
+# ---------------------------------------------------------------- calibration logic flow
+
+# ossra_cal through the kit's stock OpenROAD flow, from a clean build/flow.
+flow:
+	sh flow/run.sh
 
 # ---------------------------------------------------------------- tests
 

@@ -44,13 +44,13 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - serious
      - Steady runs start at the operating point with en high and a stated 10 mV differential kick. The start-up run starts with en low and raises en at 5 ns through 100 ohm with a 100 ps edge, and the 1 fF routing asymmetry starts the core. t90 is printed only if the swing is at least 200 mV and holds above 90% to the end of a 320 ns run. "Transient op" fails a run.
      - osc ``t90_ns``; planted fault ``footer_enable_polarity``, which fails the drawn pair's LVS since the pair is simulated from its layout
-     - t90 1.7 to 8.3 ns (ss_cold); the planted fault fails LVS in ``signoff run signoff/vco_pair.toml``
+     - t90 1.66 to 8.35 ns (ss_cold); the planted fault fails LVS in ``signoff run signoff/vco_pair.toml``
    * - 5
      - Frequency as 1/(2 pi sqrt(LC)) leaves out the coil's shunt capacitance, its series-loss shift, routing loads and harmonics.
      - serious
-     - The model solves Im Y = 0 with the whole pi-network, each block's first-harmonic conductance and capacitance from its own run, and the top level's routing loads. The swing is the balance of the core's conductance against the tank's loss (section 5).
+     - The model solves Im Y = 0 with the whole pi-network, each block's first-harmonic conductance and capacitance from its own run, and the top level's routing loads. The swing is the balance of the core's conductance against the tank's loss, and the drive carries the tank's third harmonic (section 5).
      - model bench ``model_agreement`` at tt; ``tests/test_model.py`` (lossless and lossy tanks in closed form)
-     - largest error 0.052% over the eight codes at tt (code 0)
+     - largest error 0.085% over the eight codes at tt (code 6); code 4 within 0.14% of osc at every corner (case 28)
    * - 6
      - vctrl has no AC ground, so the varactors' 2f0 charge puts about 0.4 V of ripple on it.
      - serious
@@ -187,7 +187,9 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 2 Operating point at ss_cold
 ============================
 
-The operating point of the whole circuit at ss_cold (1.71 V, -40 C, code 4, 0.9 V, en high) was taken on the extracted core with the osc bench's deck and each device's vds, vdsat, id and gm printed. It is the point that the steady runs start from, before the preset of top and the tail gate.
+The operating point of the whole circuit at ss_cold (1.71 V, -40 C, code 4, 0.9 V, en high) is the point that the steady runs start from, before the preset of top and the tail gate. The osc bench prints it at every corner, and at ss_cold (``signoff sim signoff/ossra.toml osc --corner ss_cold``, extracted core) it reads top 1.690 V, the tank's common mode 0.739 V, the tail's V_SD 20.4 mV, the pmos pair's V_SD 0.951 V and a supply current of 0.602 mA.
+
+The device table below comes from a run of the same deck by hand, outside signoff, with each device's vds, vdsat, id and gm printed. Its V_DS and V_SD agree with the printed figures above.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +225,7 @@ The operating point of the whole circuit at ss_cold (1.71 V, -40 C, code 4, 0.9 
      - 0.28 V
      - 366 uA
 
-Top sits at 1.69 V and the tank common mode at 0.74 V. The pair's gm is 3.59 mS (nfet) and 3.91 mS (pfet) a side, so (gm_n + gm_p)/2 is about 2.4 times the coil's loss of 636 ohm at ss_cold, under the plan's factor of 2.5 once the bank's loss at code 4 is added. The core still starts in 8.3 ns. With the tail's current in oscillation (1.26 mA) the pair's own bench reads 5.0 times the coil's loss (``pair_start_margin``). Once the swing builds, top falls and the tail keeps at least 372 mV of V_SD over the cycle.
+The pair's gm is 3.59 mS (nfet) and 3.91 mS (pfet) a side, so (gm_n + gm_p)/2 is about 2.4 times the coil's loss of 636 ohm at ss_cold, under the plan's factor of 2.5 once the bank's loss at code 4 is added. The core still starts in 8.35 ns. With the tail's current in oscillation (1.26 mA) the pair's own bench reads 5.0 times the coil's loss (``pair_start_margin``). Once the swing builds, top falls and the tail keeps at least 372 mV of V_SD over the cycle.
 
 3 Layout and run time
 =====================
@@ -386,8 +388,96 @@ On the extracted core every row holds at the three crossings. ``function_typical
 5 Model and phase-noise estimate
 ================================
 
-The model (``ossra/model.py``) puts the pair with the tail, the varactor, the bank and the buffer across one ideal sinusoidal drive of the tank's swing, each through its own sense sources, and takes each block's first-harmonic conductance and capacitance from its current over eight whole cycles. The common mode floats on 1 pF, so the blocks set it together. The coil's series resistance comes from a DC run of the kit's met5 resistor at the corner, and its other elements from the generated pi-model. The frequency is the zero of Im Y across tp and tn, and the swing is where the core's conductance cancels the tank's loss. Both are iterated with fresh block runs until the frequency moves under 0.015% and the swing under 0.2%, in four to eight rounds. Failure notes 19 and 20 record the two first versions, which were 1.2% and 0.17% off.
+The model (``ossra/model.py``) puts the pair with the tail, the varactor, the bank and the buffer across one ideal sinusoidal drive of the tank's swing, each through its own sense sources, and takes each block's first-harmonic conductance and capacitance from its current over eight whole cycles. The common mode floats on 1 pF, so the blocks set it together. The drive also carries a third harmonic, set in each round from the blocks' own current at 3f and the coil and routing at 3f, because at the largest swing it lowers the frequency by a few tenths of a percent (case 28). The coil's series resistance comes from a DC run of the kit's met5 resistor at the corner, and its other elements from the generated pi-model. The frequency is the zero of Im Y across tp and tn, and the swing is where the core's conductance cancels the tank's loss. Both are iterated with fresh block runs until the frequency moves under 0.015% and the swing under 0.2%, in four to eleven rounds. Failure notes 19, 20 and 22 record the three earlier versions, which were 1.2% and 0.17% off at tt and 0.55% off at ff_cold.
 
-In ``signoff run signoff/ossra.toml`` the model bench agrees with the whole extracted circuit within 0.052% over the eight codes at tt, and the model's band edges lie within 0.09% of the bands bench. The noise bench estimates -115.8 dBc/Hz at tt and -112.4 dBc/Hz at ss_hot at 1 MHz offset. The plan's targets of -120 and -115 dBc/Hz are missed by 4.2 and 2.6 dB, although the specification's limit of -110 holds at every corner. The core's noise factor at bias is 4.0 to 11.2, because at the operating point both pairs conduct fully, and the estimate counts their noise over the whole cycle. The pair's four devices make nearly all of it. The planted fault ``coil_metal_layer`` writes the coil's resistance on met4 and moves the estimate to -107.0 dBc/Hz at ss_hot and -110.5 at ff_hot, so ``phase_noise`` fails at both.
+The model bench agrees with the whole extracted circuit within 0.085% over the eight codes at tt (``signoff sim signoff/ossra.toml model --corner tt``), and at the band's two ends (code 7 at 1.5 V, code 0 at 0.3 V) the model lies within 0.07% of the bands bench at tt. The noise bench estimates -115.8 dBc/Hz at tt and -112.4 dBc/Hz at ss_hot at 1 MHz offset. The plan's targets of -120 and -115 dBc/Hz are missed by 4.2 and 2.6 dB, although the specification's limit of -110 holds at every corner. The core's noise factor at bias is 4.0 to 11.2, because at the operating point both pairs conduct fully, and the estimate counts their noise over the whole cycle. The pair's four devices make nearly all of it. The planted fault ``coil_metal_layer`` writes the coil's resistance on met4. When it was added, before the model carried the third harmonic, it moved the estimate to -107.0 dBc/Hz at ss_hot and -110.5 at ff_hot, so ``phase_noise`` failed at both.
 
 In ``.ci/run`` on a clean clone the model bench took 101 s at tt and the noise bench 15 to 22 s a corner, with every bench running side by side on 8 cores.
+
+6 Review of the extracted core and of the calibration
+=====================================================
+
+A run of the extracted core in a clean clone and a reading of the calibration and stretch plan added cases 28 to 39. Cases 33 and 39 bear on the stretch rows for pushing and phase noise, and they are left to that work, so no result is given for them here. The results below come from ``signoff sim signoff/ossra.toml BENCH --corner CORNER`` at each of the five corners, one bench and corner at a time, on the extracted core with the buffer, the coil and vco_hold as schematics, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Result
+   * - 28
+     - The model lay 0.55% above the transistors at ff_cold, code 4 and 0.9 V, where the swing is largest, and the cal bench judges its codes on that model.
+     - moderate
+     - The cause was the tank's third harmonic (70 mV on a 1332 mV fundamental at ff_cold), which lowers the frequency by its reactive energy and raises the fundamental for the same clipping. The model's drive now carries a third harmonic found from the blocks' own 3f current (failure note 22).
+     - cal prints the model's code 4 at 0.9 V, osc the transistors'
+     - within 0.14% at every corner, worst +0.139% at ff_cold (2456.4 against 2453.0 MHz); model bench at tt within 0.085% over the eight codes
+   * - 29
+     - signoff reads "met on the schematic" for every whole-circuit row, because the buffer, the coil and vco_hold are not drawn, while the README's source column read "extracted".
+     - moderate
+     - The README and the datasheet say why, by their results tables.
+     - reading
+     - README section 2, datasheet section 1
+   * - 30
+     - The datasheet's operating point at ss_cold came from a hand run.
+     - moderate
+     - osc prints top, the tank's common mode, the tail's and the pmos pair's V_SD and the supply current at the DC point that the steady runs start from.
+     - osc ``op_*`` figures
+     - ss_cold: top 1.690 V, common mode 0.739 V, tail V_SD 20.4 mV, pmos V_SD 0.951 V, 0.602 mA (section 2)
+   * - 31
+     - A mid-rail transmission gate as the hold switch does not conduct at ss_cold, so vctrl stalls 12 to 19 MHz off the hold level.
+     - serious
+     - vco_hold's res_high_po divider keeps its tap on vctrl, and stacked long-channel switches tie its ends to vdd and vss with full gate drive.
+     - hold bench, rows ``hold_settled`` and ``hold_level``
+     - level 61.94 to 62.07% of vdd, settled within 5 mV in 12.58 us at worst (ss_hot)
+   * - 32
+     - The hold level, a fixed share of vdd, sits off mid-band at the supply's ends, and with 9.5 MHz counts a channel midway between codes at ss_cold was left a negative margin.
+     - serious
+     - Successive approximation in windows of 128 and the nearer-code choice in windows of 512. The share r = 0.62 was taken from ``make hold-level`` (the margin on the model at each corner for r from 0.50 to 0.66). The bank step was not changed.
+     - cal, row ``calibration_margin``
+     - margin 11.9 MHz at worst (ff_cold) against at least 5, no failures at any corner
+   * - 33
+     - A null of df/dI_tail is out of reach, so more tail current for phase noise repeats the 18-unit tail's pushing.
+     - serious
+     - Belongs to the stretch-row work (a cascode on Mtail's drain), which is not built in this release.
+     - pushing and step
+     - not yet run
+   * - 34
+     - Full model solves at three control voltages for eight codes over five corners would break CI's CPU budget.
+     - serious
+     - Full solves at the hold level only, and the band ends from runs with the swing held, one round each. The start-up run's step went from 3 ps to 10 ps. t90 then read 2.36 and 8.35 ns at tt and ss_cold, against 2.4 and 8.3 ns at 3 ps, and the buffer's settling was unchanged.
+     - CI's wall and CPU time
+     - section 3 and the closing CI run
+   * - 35
+     - A stopped clk_div hangs the count handshake and returns the previous window's count.
+     - serious
+     - A clk_ref-domain time-out of two windows takes the count as zero and resets the clk_div side.
+     - logic bench, cases ``stopped_before``, ``stopped_short_window``, ``stopped_long_window``, ``after_stopped``
+     - the calibration ends with out_of_range, the next one is right; 0 failures in 399 checks
+   * - 36
+     - The cal bench's reference is the model, which at ff_cold was off by more than the margin.
+     - moderate
+     - Case 28's repair, and the model's error stated beside the margin in the datasheet.
+     - cal and osc at every corner
+     - model error at most 3.4 MHz (ff_cold) against a least margin of 11.9 MHz
+   * - 37
+     - Windows of 512 throughout would take 80 us, over the 60 us budget.
+     - moderate
+     - Three short and two long windows, with the hold wait of 416 periods and a band wait of 16.
+     - cal, row ``calibration_time``; logic bench
+     - 59.41 us at 32 MHz at worst (ss_cold); longest logic case 1899 periods, 59.34 us
+   * - 38
+     - A lumped 200 pF loop filter hides R1 and C1, and C1 behind 16 kOhm settles slowly.
+     - moderate
+     - The hold bench uses R1 16 kOhm, C1 200 pF and C2 20 pF beside the IP's 9.9 pF, and the hold wait is set from it for 5 mV (failure note 23).
+     - hold bench, row ``hold_settled``
+     - 12.58 us at ss_hot against the 13 us wait
+   * - 39
+     - Stacking met4 under met5 lowers the coil's loss by about 25%, not 38%, worth about 0.5 dB.
+     - moderate
+     - Belongs to the stretch-row work, where the stack is one of the sizer's levers.
+     - sizer and noise bench
+     - not yet run

@@ -2,6 +2,8 @@
 
 Ossra is a 2.4 GHz LC VCO hard IP on SKY130 for an industrial wireless sensor-node chip. It covers the 2400 to 2483.5 MHz ISM band with a 3-bit band code and a 0.3 to 1.5 V control voltage, runs from a 1.71 to 1.89 V supply that it shares with logic, and is built from the kit's devices and simulated in ngspice. The core is a complementary cross-coupled pair with inversion-mode nfet varactors, a binary MIM band bank and a long-channel PMOS tail mirror with a 1 MHz gate filter. A differential inverter buffer drives the divider input. The tank coil is sized by the project's own geometric-programming sizer from the square-spiral model of *Optimization of Inductor Circuits via Geometric Programming* and enters the circuit as a lumped pi-model.
 
+A digital band-select calibration, `ossra_cal`, brings the band up on its own. It is synthesisable SystemVerilog, routed through the kit's stock OpenROAD flow, and runs from the PLL's reference clock and divider output. While it searches, `vco_hold` ties vctrl to 0.62 of vdd through a resistor divider, and the logic counts the divider's edges against the reference in windows of 128 and then 512 reference periods, so that it keeps the code nearest the channel. At 32 MHz a calibration takes at most 59.4 us.
+
 ## 1 Block diagram
 
 ```
@@ -18,11 +20,16 @@ Ossra is a 2.4 GHz LC VCO hard IP on SKY130 for an industrial wireless sensor-no
                                NMOS pair
                                     │
                           footer (en) to vss
+
+ vctrl ◄── vco_hold (res_high_po divider, 0.62 vdd while hold is high)
+              ▲ hold
+ clk_ref, clk_div ──► ossra_cal ──► b2 b1 b0, hold, busy, done, out_of_range
+ start, manual, band_in ──┘         (synthesisable SystemVerilog, sky130_fd_sc_hd)
 ```
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/ossra.toml` at the five corners (tt 1.80 V 27 C, ss_cold and ss_hot 1.71 V, ff_cold and ff_hot 1.89 V, at -40 C and 105 C), and the worst corner is named. The whole-circuit benches run on the extracted core: the pair, varactor, bank and tail drawn in Magic and extracted with their wiring capacitance, with the buffer's schematic (estimated loads) and the coil's lumped model. The block rows run on each block's extraction alone. The model and noise benches take their parameters from block runs on the same extracted netlists, and the phase noise is an estimate from Leeson's form with the core's `.noise` at bias. `signoff run signoff/ossra.toml` ends SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives every figure at every corner with its source.
+The figures below come from `signoff run signoff/ossra.toml` at the five corners (tt 1.80 V 27 C, ss_cold and ss_hot 1.71 V, ff_cold and ff_hot 1.89 V, at -40 C and 105 C), and the worst corner is named. The whole-circuit benches run on the extracted core: the pair, varactor, bank and tail drawn in Magic and extracted with their wiring capacitance, with the buffer's schematic (estimated loads) and the coil's lumped model. The block rows run on each block's extraction alone. The model and noise benches take their parameters from block runs on the same extracted netlists, and the phase noise is an estimate from Leeson's form with the core's `.noise` at bias. signoff's own table reads "met on the schematic" for the whole-circuit rows, because the buffer, the coil and vco_hold have no layout and so enter those runs as schematics. The Source column below names the drawn part that the figure stands on. `signoff run signoff/ossra.toml` ends SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives every figure at every corner with its source.
 
 | Row                                   | Limit                    | Result                           | Bench and corner            | Source    |
 |---------------------------------------|--------------------------|----------------------------------|-----------------------------|-----------|
@@ -32,14 +39,20 @@ The figures below come from `signoff run signoff/ossra.toml` at the five corners
 | Highest frequency, all codes          | at least 2483.5 MHz      | 2584.1 MHz                       | bands, ff_hot               | extracted |
 | Overlap of adjacent codes             | at least 1 MHz           | 30.0 MHz                         | bands, ss_cold              | extracted |
 | Overlap of codes 3 and 4, mismatch    | at least 1 MHz           | 45.9 MHz, worst of 10 samples    | msb, tt                     | extracted |
-| Start-up to 90% of the swing          | at most 1000 ns          | 8.3 ns                           | osc, ss_cold                | extracted |
+| Start-up to 90% of the swing          | at most 1000 ns          | 8.35 ns                          | osc, ss_cold                | extracted |
 | Buffer output, peak differential      | at least 400 mV          | 1740 mV                          | osc, ss_hot                 | extracted |
 | Pushing, code 4, 0.9 V                | at most 20 MHz/V         | 17.8 MHz/V                       | pushing, ss_cold            | extracted |
 | Pushing, stretch                      | at most 8 MHz/V          | 17.8 MHz/V, missed               | pushing, ss_cold            | extracted |
 | Supply current                        | at most 7 mA at tt       | 1.93 mA                          | osc, tt                     | extracted |
 | Phase noise at 1 MHz, estimate        | at most -110 dBc/Hz      | -112.4 dBc/Hz                    | noise, ss_hot               | model     |
 | Phase noise, stretch                  | at most -117 dBc/Hz      | -112.4 dBc/Hz, missed            | noise, ss_hot               | model     |
-| Model against transistors, 8 codes    | within 0.5% at tt        | 0.052%                           | model, tt                   | model     |
+| Model against transistors, 8 codes    | within 0.5% at tt        | 0.085%                           | model, tt                   | model     |
+| Calibration, 2400 to 2483 MHz         | no wrong code            | 0 failures at every corner       | cal, every corner           | model, RTL |
+| Calibration logic, directed cases     | no failure               | 0 failures, 399 checks           | logic                       | RTL       |
+| Calibration logic, outputs from reset | no x or z                | 0                                | logic                       | RTL       |
+| Calibration logic, routing            | no violation             | 0                                | flow                        | routed    |
+| Calibration logic, slack at slow      | at least 0 ns            | 0.438 ns                         | flow                        | routed    |
+| Calibration logic, slack at fast      | at least 0 ns            | 0.101 ns                         | flow                        | routed    |
 
 The project's own rows are met at every corner, on the same runs:
 
@@ -58,8 +71,14 @@ The project's own rows are met at every corner, on the same runs:
 | Buffer alone, swing and duty cycle           | 400 mV, 40 to 60%   | 1584 mV and 46.3%, ss_cold    |
 | Pair's conductance against the coil's, ss_cold | at least 2.5      | 5.0                        |
 | Supply step, 20 to 60 ns after (stretch)     | at most 20 MHz/V    | 57.8 MHz/V, ff_cold, missed |
+| Calibration margin, least reach left         | at least 5 MHz      | 11.9 MHz, ff_cold          |
+| Calibration time at 32 MHz                   | at most 60 us       | 59.41 us, ss_cold          |
+| Hold settled within 5 mV, plan's loop filter | at most 13 us       | 12.58 us, ss_hot           |
+| Hold level                                   | 61.5 to 62.5% of vdd | 61.94 to 62.07%           |
+| Hold divider current                         | at most 200 uA      | 198.8 uA, ff_cold          |
+| vctrl leakage with hold low                  | at most 1 nA        | 0.36 nA, ff_hot            |
 
-The buffer draws 19 to 28 uA with en low, and the whole IP 216 to 320 uA, most of it Mref's 100 uA and the set band bits' bias resistors (osc, standby operating point). Each drawn block's configuration (`signoff/vco_pair.toml`, `vco_varactor.toml`, `vco_bank.toml`, `vco_tail.toml`) ends SIGNOFF PASS with zero DRC errors, an LVS match and its row at every corner. The core takes 0.026 mm2. `doc/design_review.rst` has the review's cases, the layout and its run time, and the corner crossings.
+The buffer draws 19 to 28 uA with en low, and the whole IP 216 to 320 uA, most of it Mref's 100 uA and the set band bits' bias resistors (osc, standby operating point). Each drawn block's configuration (`signoff/vco_pair.toml`, `vco_varactor.toml`, `vco_bank.toml`, `vco_tail.toml`) ends SIGNOFF PASS with zero DRC errors, an LVS match and its row at every corner. The core takes 0.026 mm2, and ossra_cal 690 cells in 6545 um2 of sky130_fd_sc_hd (flow). Outside CI, `make cal-transistors` ran ossra_cal through ngspice's d_cosim on the extracted core at tt for 2420 and 2457 MHz with scaled clocks, and both ended on the cal bench's codes, with band changes settled within 9.1 ns (datasheet section 5.7). `doc/design_review.rst` has the review's cases, the layout and its run time, and the corner crossings.
 
 ## 3 Running it
 
@@ -70,17 +89,18 @@ make osc
 make check
 ```
 
-`.ci/run` installs the system packages, calls `make check` and prints the run's wall and CPU time. `make crossings` runs the corner crossings, and `make plots` and `make layout-pictures` remake the datasheet's plots from the last `signoff run signoff/ossra.toml`; CI runs none of these.
+`.ci/run` installs the system packages, calls `make check` and prints the run's wall and CPU time. `signoff run signoff/ossra.toml` also runs the calibration logic's bench in Icarus, the cal bench on the model and `make flow`, which takes ossra_cal through the kit's stock OpenROAD flow into `build/flow`. Outside CI, `make crossings` runs the corner crossings, `make hold-level` the calibration margin against the hold level's share of vdd, and `make cal-transistors` a calibration through ngspice's d_cosim on the extracted core, and `make plots` and `make layout-pictures` remake the datasheet's plots from the last `signoff run signoff/ossra.toml`.
 
 ## 4 Ports
 
-The top subcircuit `ossra_vco` in `circuit/ossra_vco.sp` has these ports, in this order.
+The top subcircuit `ossra_vco` in `circuit/ossra_vco.sp` has these ports, in this order. The datasheet gives ossra_cal's ports and timing.
 
 | Port       | Direction       | Range                  | Function                                                        |
 |------------|-----------------|------------------------|-----------------------------------------------------------------|
 | vdd        | supply          | 1.71 to 1.89 V         | shared with digital logic                                       |
 | vss        | supply          | 0 V                    | ground and substrate                                            |
 | en         | input           | 0 or vdd               | high runs the core; low opens the footer, bias stays settled    |
+| hold       | input           | 0 or vdd               | high ties vctrl to 0.62 of vdd through vco_hold; low releases it |
 | b0, b1, b2 | input           | 0 or vdd               | band code, b2 the most significant; a set bit lowers frequency  |
 | vctrl      | input           | 0.3 to 1.5 V           | varactor gates; frequency falls as vctrl rises; 9.9 pF to vss   |
 | iref       | current output  | 100 uA, sunk outside   | reference current drawn out of the IP; flows also in standby    |
@@ -100,20 +120,24 @@ The project needs these tools.
 | SKY130 PDK    | device models, generators and rules, under `$PDK_ROOT/sky130A`         |
 | Python 3.11   | sizer, model, benches and tests, with numpy, scipy, matplotlib and pytest |
 | KLayout Python | the layout pictures, through `$PYTHON_EXE` (a Python with the `klayout` module) |
+| Icarus 13     | the calibration logic's benches and the cal bench (`iverilog -g2012`)  |
+| Yosys, OpenROAD | ossra_cal through the kit's stock flow under `$FLOW_HOME`            |
 | make, patch   | the two commands above, and the planted faults                         |
 
-Only SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on the pending list `signoff/pending`, which holds every missed row with its figure and every part not built yet. Every row of the specification is built and met, and the list is empty.
+Only SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on the pending list `signoff/pending`, which holds every missed row with its figure and every part not built yet. Every row of the specification is built and met but the two stretch rows for pushing and phase noise, which signoff reports without gating, and the list is empty.
 
 ## 6 Files
 
 | Path                 | Contents                                                               |
 |----------------------|------------------------------------------------------------------------|
 | `circuit/`           | one hand-written subcircuit a block, the generated coil, the top level |
+| `rtl/`               | ossra_cal, one SystemVerilog module a file                             |
+| `flow/`              | ossra_cal's flow settings, constraints and script                      |
 | `layout/`            | one Magic script a drawn block (pair, varactor, bank, tail)            |
-| `benches/`           | block decks and the whole-circuit command benches                      |
-| `ossra/`             | coil sizer, first-harmonic model, core noise and Leeson's estimate, frequency meter, pushing extractor, whole-circuit runs, finger merge and its capacitance check |
+| `benches/`           | block decks, the whole-circuit command benches, and the logic, cal and flow benches with their SystemVerilog testbenches |
+| `ossra/`             | coil sizer, first-harmonic model, core noise and Leeson's estimate, frequency meter, pushing extractor, whole-circuit runs, finger merge and its capacitance check, the cal bench's judge and the flow's report reader |
 | `ossra/tank.toml`    | the sizer's inputs                                                     |
 | `signoff/`           | sign-off configurations (the VCO and each drawn block), the locked limits' copy and the pending list |
-| `sweeps/`            | the corner crossings, run by `make crossings` outside CI               |
+| `sweeps/`            | the corner crossings, the hold-level sweep and the transistor calibration, outside CI |
 | `tests/`             | pytest cases, their input files and the planted faults                 |
 | `doc/`               | datasheet, design review, design failures, attempts on rows, and the plots with their scripts |

@@ -6,7 +6,7 @@
 
 ## 1 Description
 
-Ossra is an LC voltage-controlled oscillator for the 2400 to 2483.5 MHz ISM band, built on SKY130 for a wireless sensor-node chip whose supply it shares with logic. A complementary cross-coupled pair drives a tank made of a square met5 spiral, inversion-mode nfet varactors on the control voltage and a 3-bit binary MIM band bank. A long-channel PMOS mirror feeds the pair through a 1 MHz gate filter, and a two-stage inverter buffer, AC-coupled to the tank, drives the divider input. The coil's geometry comes from the project's geometric-programming sizer (*Optimization of Inductor Circuits via Geometric Programming*, sections 3 to 7) and enters the circuit as a lumped pi-model.
+Ossra is an LC voltage-controlled oscillator for the 2400 to 2483.5 MHz ISM band, built on SKY130 for a wireless sensor-node chip whose supply it shares with logic. A complementary cross-coupled pair drives a tank made of a square met5 spiral, inversion-mode nfet varactors on the control voltage and a 3-bit binary MIM band bank. A long-channel PMOS mirror feeds the pair through a 1 MHz gate filter, and a two-stage inverter buffer, AC-coupled to the tank, drives the divider input. The coil's geometry comes from the project's geometric-programming sizer (*Optimization of Inductor Circuits via Geometric Programming*, sections 3 to 7) and enters the circuit as a lumped pi-model. A digital band-select calibration, `ossra_cal`, picks the band code for a channel while `vco_hold` ties vctrl to 0.62 of vdd (section 5).
 
 ```
  vdd ──┬──────────────────────────────────────────────────────┐
@@ -22,6 +22,11 @@ Ossra is an LC voltage-controlled oscillator for the 2400 to 2483.5 MHz ISM band
                                NMOS pair
                                     │
                           footer (en) to vss
+
+ vctrl ◄── vco_hold (res_high_po divider, 0.62 vdd while hold is high)
+              ▲ hold
+ clk_ref, clk_div ──► ossra_cal ──► b2 b1 b0, hold, busy, done, out_of_range
+ start, manual, band_in ──┘         (synthesisable SystemVerilog, sky130_fd_sc_hd)
 ```
 
 All figures are untrimmed. The band code is the only selection, and no other setting is adjusted per corner or per part. Each figure carries one of three source tags:
@@ -29,6 +34,9 @@ All figures are untrimmed. The band code is the only selection, and no other set
 - **extracted**: the whole circuit or a block on the extracted core. The pair, varactor, bank and tail are drawn in Magic and extracted with their wiring capacitance. The buffer is simulated from its schematic with estimated routing loads, and the coil is the sizer's lumped model.
 - **schematic**: a block that is not drawn (the buffer alone, the coil model).
 - **model**: the first-harmonic model of `ossra/model.py`, whose parameters come from block runs on the same extracted netlists at the same corner.
+- **RTL** and **routed**: ossra_cal in Icarus, and ossra_cal after the kit's stock OpenROAD flow, timed in OpenSTA on the flow's own extraction.
+
+signoff's report reads "met on the schematic" for every whole-circuit row, because the buffer, the coil and vco_hold are not drawn and enter those runs as schematics. The tag **extracted** names the drawn core that those figures stand on.
 
 The phase noise is an estimate. It uses Leeson's form with the tank's Q and the active core's short-circuit noise current from an ngspice `.noise` run at the DC operating point. It is not a periodic noise analysis, so it leaves out the cyclostationary shaping of the devices' noise and the upconversion of flicker noise.
 
@@ -43,8 +51,9 @@ The top subcircuit `ossra_vco` in `circuit/ossra_vco.sp` has the ports below, in
 | vdd        | supply         | 1.71 to 1.89 V       | shared with digital logic                                      |
 | vss        | supply         | 0 V                  | ground and substrate                                           |
 | en         | input          | 0 or vdd             | high runs the core; low opens the footer, bias stays settled   |
+| hold       | input          | 0 or vdd             | high ties vctrl to 0.62 of vdd through vco_hold; low releases it; the PLL's charge pump must be off while it is high |
 | b0, b1, b2 | input          | 0 or vdd             | band code, b2 the most significant; a set bit lowers frequency |
-| vctrl      | input          | 0.3 to 1.5 V         | varactor gates; frequency falls as vctrl rises; 9.9 pF to vss  |
+| vctrl      | input          | 0.3 to 1.5 V         | varactor gates; frequency falls as vctrl rises; 9.9 pF to vss; vco_hold's tap sits on it |
 | iref       | current output | 100 uA, sunk outside | reference current drawn out of the IP; flows also in standby   |
 | outp, outn | output         | 0 to vdd             | buffered differential output                                   |
 
@@ -90,41 +99,47 @@ The table gives the frequency at code 4 and 0.9 V and the reach of all eight cod
 
 Under mismatch, codes 3 and 4 overlap by 45.9 to 46.9 MHz in ten samples with fixed seeds at tt (extracted, `msb`, limit at least 1 MHz).
 
-The model gives each code's tuning gain at 0.9 V and its range over 0.3 to 1.5 V at tt (model, bench `model`). The tuning gain is taken with the swing held at its 0.9 V value.
+The model gives each code's tuning gain at 0.9 V and its range over 0.3 to 1.5 V at tt (model, `signoff sim signoff/ossra.toml model --corner tt`). The tuning gain is taken with the swing held at its 0.9 V value.
 
 | Code | Frequency at 0.9 V (MHz) | Tuning gain (MHz/V) | Range over 0.3 to 1.5 V (MHz) | Differential swing (mV) |
 |------|--------------------------|---------------------|-------------------------------|-------------------------|
-| 0    | 2596.6                   | -100.4              | 2532.8 to 2625.3              | 1157                    |
-| 1    | 2554.2                   | -97.1               | 2492.7 to 2581.8              | 1133                    |
-| 2    | 2514.2                   | -94.0               | 2454.3 to 2540.4              | 1112                    |
-| 3    | 2475.8                   | -91.2               | 2417.6 to 2500.9              | 1090                    |
-| 4    | 2439.1                   | -88.5               | 2382.5 to 2463.1              | 1068                    |
-| 5    | 2404.0                   | -86.0               | 2348.8 to 2426.9              | 1046                    |
-| 6    | 2370.2                   | -83.6               | 2316.3 to 2392.1              | 1025                    |
-| 7    | 2337.6                   | -81.4               | 2285.0 to 2358.7              | 1003                    |
+| 0    | 2596.7                   | -102.2              | 2532.4 to 2625.2              | 1163                    |
+| 1    | 2555.5                   | -98.9               | 2493.0 to 2582.7              | 1139                    |
+| 2    | 2515.7                   | -95.8               | 2455.3 to 2542.0              | 1115                    |
+| 3    | 2478.0                   | -92.8               | 2418.8 to 2502.9              | 1092                    |
+| 4    | 2441.5                   | -90.1               | 2383.8 to 2465.4              | 1069                    |
+| 5    | 2406.3                   | -87.4               | 2350.0 to 2429.2              | 1047                    |
+| 6    | 2372.6                   | -84.9               | 2317.4 to 2394.3              | 1024                    |
+| 7    | 2339.7                   | -82.6               | 2285.9 to 2360.7              | 1002                    |
 
 ![Frequency against vctrl for the eight codes at tt: model lines and extracted-transistor points](figures/tuning_tt.png)
 
-The plot is made by `make plots` (`doc/figures/tuning.py`) from the typical-corner runs of `signoff run signoff/ossra.toml`. Its lines are the model at seven control voltages for each code, and its points are the whole extracted circuit from the bands bench (0.3 and 1.5 V) and the model bench (0.9 V).
+The plot is made by `make plots` (`doc/figures/tuning.py`) from the typical-corner runs of `signoff run signoff/ossra.toml`. Its lines are the model at seven control voltages for each code, and its points are the whole extracted circuit from the bands bench (0.3 and 1.5 V) and the model bench (0.9 V). It was made before the model carried the tank's third harmonic (section 4.2), which has since moved the model's lines at tt by under 0.1%.
 
 ### 4.2 Model against transistors
 
-The model finds the frequency as the zero of Im Y across tp and tn, with the coil's whole pi-network, each block's first-harmonic conductance and capacitance from its own run, and the top level's routing loads. Each block sits across one ideal sinusoidal drive of the tank's swing, with the common mode floating so that the blocks set it together. The swing is where the core's first-harmonic conductance cancels the tank's loss, found by iteration with the capacitances. The bound min((4/pi) I_tail R_p, V(top)) is printed beside it and reads 839 to 993 mV at tt, under the balance's 1003 to 1157 mV, because the core's first-harmonic current exceeds (4/pi) I_tail.
+The model finds the frequency as the zero of Im Y across tp and tn, with the coil's whole pi-network, each block's first-harmonic conductance and capacitance from its own run, and the top level's routing loads. Each block sits across one ideal drive of the tank's swing, with the common mode floating so that the blocks set it together. The drive carries the tank's third harmonic as well as the fundamental, because at the largest swing the third harmonic's reactive energy lowers the frequency by a few tenths of a percent. The swing is where the core's first-harmonic conductance cancels the tank's loss, found by iteration with the capacitances and the third harmonic. The bound min((4/pi) I_tail R_p, V(top)) is printed beside it and reads 840 to 995 mV at tt, under the balance's 1002 to 1163 mV, because the core's first-harmonic current exceeds (4/pi) I_tail.
 
-The table compares the model with the whole extracted circuit at the eight codes and 0.9 V at tt (bench `model`). The specification allows at most 0.5%.
+The table compares the model with the whole extracted circuit at the eight codes and 0.9 V at tt (`signoff sim signoff/ossra.toml model --corner tt`). The specification allows at most 0.5%.
 
 | Code | Model (MHz) | Transistors (MHz) | Error   |
 |------|-------------|-------------------|---------|
-| 0    | 2596.607    | 2595.260          | +0.052% |
-| 1    | 2554.170    | 2553.827          | +0.013% |
-| 2    | 2514.244    | 2514.134          | +0.004% |
-| 3    | 2475.762    | 2476.064          | -0.012% |
-| 4    | 2439.111    | 2439.530          | -0.017% |
-| 5    | 2403.993    | 2404.378          | -0.016% |
-| 6    | 2370.177    | 2370.537          | -0.015% |
-| 7    | 2337.584    | 2337.920          | -0.014% |
+| 0    | 2596.709    | 2595.261          | +0.056% |
+| 1    | 2555.528    | 2553.828          | +0.067% |
+| 2    | 2515.689    | 2514.135          | +0.062% |
+| 3    | 2478.046    | 2476.064          | +0.080% |
+| 4    | 2441.487    | 2439.531          | +0.080% |
+| 5    | 2406.341    | 2404.378          | +0.082% |
+| 6    | 2372.551    | 2370.537          | +0.085% |
+| 7    | 2339.690    | 2337.920          | +0.076% |
 
-The largest error is 0.052% (model, `model_agreement`, tt). At the band edges the model lies within 2.2 MHz (0.09%) of the transistors at every code (the plot script's comparison, tt). At the other corners the model was run only at code 4 and 0.9 V, by the noise bench, and lies within 0.07% of osc at ss_cold and ss_hot and 0.13% at ff_hot. At ff_cold, where the swing is largest, it lies 0.55% high (2466.4 against 2453.0 MHz).
+The largest error is 0.085% (model, `model_agreement`, tt). At every corner the cal bench prints the model's code 4 at 0.9 V, and the table sets it beside osc's (model from `signoff sim signoff/ossra.toml cal --corner CORNER`, transistors from the osc bench on the extracted core).
+
+| Figure                               | tt     | ss_cold | ss_hot | ff_cold | ff_hot |
+|--------------------------------------|--------|---------|--------|---------|--------|
+| Model, code 4, 0.9 V (MHz)           | 2441.4 | 2437.1  | 2388.5 | 2456.4  | 2426.3 |
+| Transistors, code 4, 0.9 V (MHz)     | 2439.5 | 2434.7  | 2387.9 | 2453.0  | 2425.1 |
+| Error                                | +0.079% | +0.099% | +0.026% | +0.140% | +0.048% |
 
 ### 4.3 Swing, start-up and current
 
@@ -137,7 +152,7 @@ The table gives the tank and output levels while oscillating at code 4 and 0.9 V
 | Output low level, highest side (% of vdd)      | -1.0   | -2.4    | -0.5   | -0.8    | -0.4   | under 10 (own row)           |
 | Output high level, lowest side (% of vdd)      | 102.5  | 104.1   | 101.4  | 102.6   | 101.7  | over 90 (own row)            |
 | Duty cycle, side furthest from half (%)        | 50.6   | 50.8    | 50.3   | 49.5    | 50.1   | 40 to 60 (own row)           |
-| Start-up, en to 90% of the swing (ns)          | 2.4    | 8.3     | 3.5    | 1.7     | 2.1    | at most 1000                 |
+| Start-up, en to 90% of the swing (ns)          | 2.36   | 8.35    | 3.53   | 1.66    | 2.06   | at most 1000                 |
 | Outputs settled after en (ns)                  | 10     | 10      | 15     | 5       | 10     | at most 1000 (own row)       |
 | Supply current while oscillating (mA)          | 1.93   | 1.83    | 1.85   | 1.98    | 2.13   | at most 7 at tt              |
 | Supply current with en low (uA)                | 261    | 216     | 239    | 291     | 320    |                              |
@@ -157,20 +172,20 @@ The table gives the static pushing over 1.71 to 1.89 V and the response to a 50 
 | Supply step, 20 to 60 ns after (MHz/V)               | 41.0 | 45.8    | 19.4   | 57.8    | 35.7   | stretch at most 20 (own row)  |
 | Supply step, peak of the first 20 ns (MHz/V)         | 111  | 134     | 62     | 135     | 100    |                               |
 
-The model puts the pushing at 8.7 MHz/V at tt (model, bench `model`, from block runs at 1.71 and 1.89 V). The stretch pushing of 8 MHz/V is missed at four corners, and the supply-step stretch row at four (doc/attempts/step.md records three attempts).
+The model puts the pushing at 9.7 MHz/V at tt (model, `signoff sim signoff/ossra.toml model --corner tt`, from solves at 1.71 and 1.89 V). The stretch pushing of 8 MHz/V is missed at four corners, and the supply-step stretch row at four (doc/attempts/step.md records three attempts).
 
 ### 4.5 Phase-noise estimate
 
-The table gives the estimate at 1 MHz offset with what it was made from (model, bench `noise`, code 4 and 0.9 V). R_p and Q are the tank's loss and loaded Q without the core, and the noise factor is 1 plus the core's short-circuit noise current over the thermal noise of R_p. At bias the pair's four devices make nearly all of the core's noise, because the tail's noise is common mode and cancels across tp and tn.
+The table gives the estimate at 1 MHz offset with what it was made from (model, `signoff sim signoff/ossra.toml noise --corner CORNER`, code 4 and 0.9 V). R_p and Q are the tank's loss and loaded Q without the core, and the noise factor is 1 plus the core's short-circuit noise current over the thermal noise of R_p. At bias the pair's four devices make nearly all of the core's noise, because the tail's noise is common mode and cancels across tp and tn.
 
 | Figure                                   | tt     | ss_cold | ss_hot | ff_cold | ff_hot | Limit                        |
 |------------------------------------------|--------|---------|--------|---------|--------|------------------------------|
-| Frequency (MHz)                          | 2439.1 | 2433.0  | 2388.6 | 2466.4  | 2428.3 |                              |
-| Swing, peak differential (mV)            | 1068   | 1161    | 785    | 1310    | 969    |                              |
-| R_p, differential (ohm)                  | 553    | 588     | 399    | 786     | 551    |                              |
-| Loaded Q                                 | 5.72   | 6.13    | 4.07   | 8.19    | 5.73   |                              |
-| Noise factor                             | 7.16   | 3.96    | 4.94   | 11.16   | 6.83   |                              |
-| Phase noise at 1 MHz (dBc/Hz)            | -115.8 | -120.6  | -112.4 | -118.3  | -114.3 | at most -110; stretch -117   |
+| Frequency (MHz)                          | 2441.5 | 2436.9  | 2388.6 | 2456.4  | 2426.4 |                              |
+| Swing, peak differential (mV)            | 1069   | 1159    | 784    | 1327    | 975    |                              |
+| R_p, differential (ohm)                  | 554    | 589     | 399    | 785     | 551    |                              |
+| Loaded Q                                 | 5.73   | 6.13    | 4.07   | 8.22    | 5.73   |                              |
+| Noise factor                             | 7.17   | 3.96    | 4.93   | 11.16   | 6.83   |                              |
+| Phase noise at 1 MHz (dBc/Hz)            | -115.8 | -120.5  | -112.4 | -118.4  | -114.3 | at most -110; stretch -117   |
 
 The stretch of -117 dBc/Hz is met only at ss_cold and ff_cold. ss_hot binds, where met5's temperature coefficient raises the coil's loss and the swing is smallest.
 
@@ -178,7 +193,111 @@ The stretch of -117 dBc/Hz is met only at ss_cold and ff_cold. ss_hot binds, whe
 
 The plot is made by `make plots` (`doc/figures/phase_noise.py`) from the noise bench's logs of `signoff run signoff/ossra.toml`, and shows the 1/f^2 region of Leeson's form only.
 
-## 5 Coil
+## 5 Band-select calibration
+
+### 5.1 Operation
+
+The PLL sets its divider to the channel's ratio N, integer or fractional, and then raises `start`. `ossra_cal` raises `hold`, which ties vctrl to 0.62 of vdd through `vco_hold`, and waits for vctrl to settle. It then counts the divider's edges C in windows of M reference periods. C above M means that the VCO runs above the channel, and a set bit lowers the frequency. Three windows of M = 128 find the code c by successive approximation from b2, so that c lies above the channel and c + 1 below it at the hold level. Windows of M = 512 then keep whichever of c and c + 1 gives the smaller |C - M|, and a tie keeps c. A channel beyond code 0 or code 7 keeps that end code and raises `out_of_range`. `hold` then falls, `done` rises and the PLL closes its loop from the hold level. With `manual` high the band follows `band_in` at once and no calibration runs.
+
+The count runs in the clk_div domain and crosses to clk_ref through a two-flop handshake. If clk_div stops, a time-out of two windows in the clk_ref domain takes the count as zero and resets the clk_div side, so the calibration ends with `out_of_range` and never hangs.
+
+### 5.2 Ports
+
+`ossra_cal` in `rtl/ossra_cal.sv` has the ports below.
+
+| Port         | Direction | Function                                                                  |
+|--------------|-----------|---------------------------------------------------------------------------|
+| clk_ref      | input     | reference clock, 16 to 40 MHz                                             |
+| clk_div      | input     | the PLL divider's output, f_vco/N, within 15% of clk_ref during a calibration |
+| rst_n        | input     | reset, low active, asserted at once and released in step with each clock  |
+| start        | input     | a rising edge, synchronous to clk_ref, starts a calibration; ignored while busy |
+| manual       | input     | high: band follows band_in, hold stays low and no calibration runs        |
+| band_in[2:0] | input     | band code in manual mode                                                  |
+| band[2:0]    | output    | to b2, b1 and b0 of ossra_vco                                             |
+| hold         | output    | to hold of ossra_vco                                                      |
+| busy         | output    | high from start to the end of a calibration                               |
+| done         | output    | high from the end of a calibration to the next start                      |
+| out_of_range | output    | with done, the channel lies beyond code 0 or code 7                       |
+
+### 5.3 Timing
+
+The table gives the logic's parameters and timing. A calibration takes at most 1900 reference periods (`python3 benches/logic.py`, longest case 1899 periods), so its time scales as 1/fref.
+
+| Parameter or figure             | Value                                                       |
+|---------------------------------|-------------------------------------------------------------|
+| SHORT_WINDOW, LONG_WINDOW       | 128 and 512 clk_ref periods                                 |
+| HOLD_WAIT                       | 416 clk_ref periods, 13.0 us at 32 MHz                      |
+| BAND_WAIT                       | 16 clk_ref periods after each band change, 0.5 us at 32 MHz |
+| Calibration time, longest       | 59.4 us at 32 MHz, 47.5 us at 40 MHz, 119 us at 16 MHz      |
+| Final resolution, one count     | f/512, 4.69 MHz at 2400 MHz to 4.85 MHz at 2483 MHz         |
+
+HOLD_WAIT covers the plan's loop filter, R1 of 16 kOhm in series with C1 of 200 pF, across C2 of 20 pF. With another filter, C1 settles through R1 and vco_hold's Thevenin resistance R_th, and vctrl comes within 5 mV of the hold level after
+
+t = tau ln(R_th dV / ((R1 + R_th) 5 mV)),   tau = (R1 + R_th) C1 + R_th (C2 + 9.9 pF)
+
+where dV is the largest step from the loop's last vctrl to the hold level. R_th is r (1 - r) vdd over the holding current, 2.2 kOhm at ff_cold to 3.2 kOhm at ss_hot. With the plan's filter and dV of 0.76 V (from 0.3 V) the expression gives 12.7 us at ss_hot against the hold bench's 12.58 us. HOLD_WAIT must be at least t fref, rounded up.
+
+### 5.4 Calibration on the model
+
+The cal bench solves the model for the eight codes at the hold level and at 0.3 and 1.5 V, and runs ossra_cal in Icarus against a testbench fractional-N divider that counts the model's VCO periods, for each channel from 2400 to 2483 MHz in 1 MHz steps at fref 32 MHz (model and RTL, `signoff sim signoff/ossra.toml cal --corner CORNER`). A channel fails when its code is not the nearest at the hold level, or cannot reach the channel over 0.3 to 1.5 V. Both codes count as right when the channel lies within one final count of the tie between them, because each count may read a count off. The margin is the least control range left beyond any channel with its calibrated code, and the model's error at code 4 is given beside it (section 4.2).
+
+| Figure                                 | tt     | ss_cold | ss_hot | ff_cold | ff_hot | Limit                 |
+|----------------------------------------|--------|---------|--------|---------|--------|-----------------------|
+| Hold level (V)                         | 1.116  | 1.059   | 1.061  | 1.171   | 1.173  |                       |
+| Channels failed                        | 0      | 0       | 0      | 0       | 0      | none                  |
+| Margin (MHz)                           | 19.9   | 12.0    | 19.5   | 11.9    | 15.9   | at least 5 (own row)  |
+| Model error at code 4 (MHz)            | +1.9   | +2.4    | +0.6   | +3.4    | +1.2   |                       |
+| Longest calibration (us)               | 59.38  | 59.41   | 59.38  | 59.38   | 59.38  | at most 60 (own row)  |
+| Codes chosen over the band             | 5 to 2 | 5 to 3  | 3 to 2 | 5 to 2  | 4 to 1 |                       |
+
+The share r = 0.62 gives the largest least margin over the five corners in `make hold-level` (model, r from 0.50 to 0.66 in steps of 0.02, 6 minutes on 4 workers). That sweep takes the worse of the two codes wherever both count as right, so its margins lie under the cal bench's. It gives 8.4 MHz at ss_cold for r = 0.62, against 4.4 MHz at 0.60 and 7.6 MHz at 0.64 (ff_cold).
+
+### 5.5 vco_hold
+
+vco_hold is a res_high_po divider whose tap sits on vctrl for good. With `hold` high, stacked long-channel switches tie its two ends to vdd and vss, and with `hold` low both ends float. The table gives its figures behind the plan's loop filter, beside the IP's own 9.9 pF on vctrl, from 0.3 and 1.5 V (schematic, `signoff sim signoff/ossra.toml hold --corner CORNER`).
+
+| Figure                                     | tt     | ss_cold | ss_hot | ff_cold | ff_hot | Limit                |
+|--------------------------------------------|--------|---------|--------|---------|--------|----------------------|
+| Hold level (% of vdd)                      | 62.00  | 61.94   | 62.07  | 61.95   | 62.06  | 61.5 to 62.5 (own row) |
+| Settled within 5 mV after hold rises (us)  | 11.96  | 12.17   | 12.58  | 11.32   | 11.69  | at most 13 (own row) |
+| Divider current while holding (uA)         | 158    | 137     | 127    | 199     | 184    | at most 200 (own row) |
+| Current from vctrl with hold low (nA)      | 0.004  | 0.002   | 0.21   | 0.009   | 0.36   | at most 1 (own row)  |
+| Supply current with hold low (nA)          | 0.006  | 0.005   | 0.022  | 0.009   | 0.12   |                      |
+
+### 5.6 Logic and its layout
+
+ossra_cal goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, settings in `flow/`). clk_ref is timed at 40 MHz and clk_div 15% faster, the two asynchronous to each other, with a 5% derate. The flow bench times the routed database in OpenSTA at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries on the flow's own extraction (routed, `signoff sim signoff/ossra.toml flow`, 2.4 minutes on 2 threads).
+
+| Figure                                      | Value        | Limit       |
+|---------------------------------------------|--------------|-------------|
+| Cells, fill, decap and tap cells left out   | 690          |             |
+| Cell area                                   | 6545 um2     |             |
+| Route DRC and antenna violations            | 0            | none        |
+| Worst slack, setup or hold, slow            | 0.438 ns     | at least 0  |
+| Worst slack, setup or hold, fast            | 0.101 ns     | at least 0  |
+
+The logic bench runs a reset test and 44 directed cases in Icarus against a behavioural VCO of eight frequencies (RTL, `python3 benches/logic.py`). Any x or z on an output at a clk_ref edge from reset counts against it. Each calibrating case checks the order of hold, busy and done, the final code and `out_of_range`, and, where the clocks run normally, the time taken against 60 us at 32 MHz. It ends with 0 failures in 399 checks and no unknown output. The cases cover a channel at every code and between every pair of codes, channels beyond both ends, clk_div stopped before and during a window, clk_div 15% either side of clk_ref, start while busy, reset in mid-calibration, manual mode around a calibration, random clock phases with fixed seeds, and a fractional-N divider.
+
+### 5.7 Calibration on transistors
+
+Once, outside CI, `make cal-transistors` ran ossra_cal in Icarus through ngspice's d_cosim on the whole circuit at tt, with the extracted core and the schematic buffer, coil and vco_hold. A divide-by-4 of outp is clk_div, and clk_ref runs at the channel over 4 (605.0 and 614.25 MHz), so that the windows and waits keep their periods and a calibration takes about 3.1 us. vctrl carries 20 pF besides the IP's own and starts at 0.3 V. Each channel is one run of `signoff sim sweeps/cal_transistors.toml cal_transistors --corner tt -D channel=MHZ -D periods=2000`, and each took 11 minutes of wall time on one core, the two side by side.
+
+| Figure                                      | 2420 MHz        | 2457 MHz          |
+|---------------------------------------------|-----------------|-------------------|
+| Codes from start                            | 4, 2, 3, 4      | 4, 2, 3, 2, 3     |
+| Final code, transistors                     | 4               | 3                 |
+| Final code, cal bench at tt (model)         | 4               | 3                 |
+| Time to done (clk_ref periods)              | 1898.5          | 1898.5            |
+| vctrl within 5 mV of the hold level (ns)    | 430             | 429               |
+| Band change settled within 1 MHz, worst (ns) | 9.1            | 8.9               |
+
+The band change settles in 9.1 ns at worst, 0.29 periods at 32 MHz, against BAND_WAIT of 16 periods. Where b2 switches, the frequency steps within about 4 ns and then creeps about 1.4 MHz over 20 ns. At the hold level the transistors run 0.06 to 0.07% under the model at codes 2, 3 and 4 (2419.5 against 2421.0 MHz at code 4). When hold falls, the switches' charge steps vctrl down by 21 to 22 mV on the 30 pF of this run, which moves the tank about 1.5 MHz up. Behind the plan's loop filter, where C1 takes its share, the step is about 3 mV.
+
+![ossra_cal on transistors: band code, tank frequency and vctrl against time for two channels at tt](figures/cal_transistors.png)
+
+The plot is made by `make cal-transistors` (`doc/figures/cal_transistors.py`) from the two runs, which together took 11 minutes of wall time.
+
+## 6 Coil
 
 The coil is a square spiral on met5, sized by `python3 -m ossra.sizer` from `ossra/tank.toml` and written to `circuit/coil.sp` as a differential pi-model. Its series resistance is the kit's met5 resistor over the spiral's length, lengthened by the skin-effect factor at the carrier, so the kit's resistor corners and met5's temperature coefficient move it.
 
@@ -200,7 +319,7 @@ The sizer maximises the coil's R_tank at the carrier under the self-resonance bo
 
 The plot is made by `make coil` (`python3 -m ossra.sizer --write circuit/coil.sp --plot`).
 
-## 6 Area
+## 7 Area
 
 The four core blocks are drawn by the Magic scripts in `layout/`. Each passes Magic's rules and the kit's KLayout deck with no error and matches its schematic in netgen. The areas are signoff's `CELL.area_um2` from `signoff run signoff/BLOCK.toml` (extracted, from the drawn layout). The buffer is not drawn, and the coil's area is its outer size squared from the sizer (model).
 
@@ -212,6 +331,7 @@ The four core blocks are drawn by the Magic scripts in `layout/`. Each passes Ma
 | vco_tail     | 10136 um2     | `signoff run signoff/vco_tail.toml`    |
 | core         | 0.026 mm2     | sum of the four                        |
 | coil         | 0.072 mm2     | model (sizer), 268.5 um outer size     |
+| ossra_cal    | 6545 um2 of cells | routed, `signoff sim signoff/ossra.toml flow` |
 
 The pictures below are made by `make layout-pictures` (`doc/figures/layout.py`, KLayout with the kit's layer colours) from the GDS files that `make layout` writes.
 
@@ -223,23 +343,24 @@ The pictures below are made by `make layout-pictures` (`doc/figures/layout.py`, 
 |----------|----------|
 | ![vco_bank](figures/layout_vco_bank.png) | ![vco_tail](figures/layout_vco_tail.png) |
 
-## 7 Operating point at ss_cold
+## 8 Operating point at ss_cold
 
-Headroom binds at ss_cold and 1.71 V. The table gives the DC operating point of the whole extracted circuit there, with en high at code 4 and 0.9 V, which every steady run starts from (extracted, the osc bench's deck with each device's operating point printed).
+Headroom binds at ss_cold and 1.71 V. The osc bench prints the DC operating point of the whole circuit with en high at code 4 and 0.9 V, which every steady run starts from, and the table gives it at the five corners (extracted, `signoff sim signoff/ossra.toml osc --corner CORNER`).
 
-| Device                     | Region                       | V_DS or V_SD | V_DSAT | Current       |
-|----------------------------|------------------------------|--------------|--------|---------------|
-| Mtail (13 units)           | triode                       | 20 mV        | 86 mV  | 451 uA in all |
-| Mref                       | saturated (diode)            | 1.20 V       | 86 mV  | 100 uA        |
-| nmos pair, a side          | saturated, near subthreshold | 0.74 V       | 69 mV  | 183 uA        |
-| pmos pair, a side          | saturated, near subthreshold | 0.95 V       | 85 mV  | 225 uA        |
-| footer                     | triode (switch)              | 2.6 mV       | 0.28 V | 366 uA        |
+| Figure                          | tt    | ss_cold | ss_hot | ff_cold | ff_hot |
+|---------------------------------|-------|---------|--------|---------|--------|
+| top (V)                         | 1.591 | 1.690   | 1.519  | 1.638   | 1.330  |
+| Tank common mode (V)            | 0.772 | 0.739   | 0.771  | 0.775   | 0.736  |
+| Tail V_SD (mV)                  | 208   | 20.4    | 191    | 252     | 560    |
+| PMOS pair V_SD (V)              | 0.819 | 0.951   | 0.747  | 0.863   | 0.594  |
+| Supply current (mA)             | 1.82  | 0.60    | 1.72   | 2.10    | 2.64   |
 
-Top sits at 1.69 V and the tank's common mode at 0.74 V. The point was printed by an ngspice run of the osc bench's operating-point deck at ss_cold on the extracted core, run by hand rather than by signoff. The tail is in triode only at this point. Once the swing builds, top falls and the tail keeps at least 372 mV of V_SD over the cycle, and its current is 1.26 mA. The core starts in 8.3 ns.
+At ss_cold the tail is in triode at this point, with 20 mV across it, and the core draws 0.60 mA. Once the swing builds, top falls, the tail keeps at least 372 mV of V_SD over the cycle and the supply current is 1.83 mA. The core starts in 8.35 ns. A run of the same deck by hand, outside signoff, with each device's operating point printed, put the nmos pair and the pmos pair near subthreshold (V_DSAT 69 and 85 mV) and Mtail's V_DSAT at 86 mV.
 
-## 8 Limits of this data
+## 9 Limits of this data
 
 - The stretch rows for pushing (8 MHz/V), the supply step (20 MHz/V) and phase noise (-117 dBc/Hz) are missed at the corners named in section 4. They gate nothing.
 - The buffer is not drawn, and the coil and the wiring between blocks are estimates, so the whole-circuit figures are those of the extracted core with a schematic buffer. The extraction counts some capacitance twice (MIM plates under metal 4, shared varactor junctions), which puts the frequency lower than silicon's would be.
 - The corner crossings (ss with passives low, ff with passives high, ff hot at 1.71 V) and the mismatch samples at ss_hot ran once outside CI with `make crossings`, before the model and noise benches existed. The model and noise benches were not run at the crossings.
 - The phase-noise figures are estimates, as stated in section 1.
+- CI judges the calibration on the model and the RTL. Its run on transistors (section 5.7) covers two channels at tt with scaled clocks, once, outside CI. vco_hold is not drawn, and the hold bench runs its schematic.

@@ -103,3 +103,7 @@ The cal bench's divider first waited each stretch of VCO periods in one delay, c
 ## 25 Calibration judged against half the tie window
 
 The cal bench first allowed both codes only where their distances from the channel differed by at most one final count. At ss_hot it then failed channel 2436 MHz, which lies 3.7 MHz from the tie between codes 2 and 3 with a count of 4.76 MHz. Each of the two long counts is whole and can read up to a count off, so a channel within one count of the tie moves the two distances apart by up to two counts. The judge now allows both codes where the distances differ by at most two counts, which is a channel within one final count of the tie. The channel's code is right under that rule, and ss_hot ends with no failure and a margin of 19.5 MHz (`signoff sim signoff/ossra.toml cal --corner ss_hot`).
+
+## 26 Band settling judged past the hold release
+
+The transistor calibration first judged each band change's settling up to the next change or the end of the run. For 2420 MHz the last change's interval ran past the fall of hold, where vctrl steps 21 mV and the tank moves 1.5 MHz, so that change read as never settled, the run stopped with an error and its final code went unprinted. Each change is now judged up to the next change or the release of hold, whichever comes first, and a change that does not settle fails its channel without stopping the others. Both channels then ended on the cal bench's codes (`make cal-transistors`).
