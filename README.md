@@ -65,7 +65,7 @@ The project's own rows are met at every corner, on the same runs:
 | 2f0 ripple on vctrl                          | at most 10 mV       | 2.7 mV, ff_cold            |
 | Bank off-plate bias, on plate, on-state Q    | -300 mV, 100 mV, 15 | 337 mV, 34.8 mV, 21.0      |
 | Coil self-resonance                          | at least 7.33 GHz   | 8.94 GHz                   |
-| Buffer outputs, low and high level           | under 10%, over 90% of vdd | -2.4% and 101.4%    |
+| Buffer outputs, low and high level           | under 10%, over 90% of vdd | -0.4% and 101.4%, ff_hot and ss_hot |
 | Buffer duty cycle                            | 40 to 60%           | 49.5%, ff_cold             |
 | Buffer outputs settled after enable          | at most 1000 ns     | 15 ns, ss_hot              |
 | Buffer alone, swing and duty cycle           | 400 mV, 40 to 60%   | 1584 mV and 46.3%, ss_cold    |
