@@ -3,14 +3,13 @@
 # ----------------------------------------------------------------------
 
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from ossra import calibration, model, whole  # noqa: E402
+from ossra import calibration, icarus, model, whole  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -49,12 +48,9 @@ def hold_level(folder, header, netlist, vdd):
 def model_bands(base, header, netlist, coil, level):
     """Each code's full solve at the hold level, and its ends from one round each with that swing held."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        centre = model.solve(base / f"code{CENTRE_CODE}", header, netlist, coil, code=CENTRE_CODE, vctrl=level)
+        points = model.solve_codes(pool, base, header, netlist, coil, level, CENTRE_CODE)
         typical = pool.submit(model.solve, base / "code4_0.9", header, netlist, coil, code=CENTRE_CODE, vctrl=0.9,
-                              start=centre)
-        found = {code: pool.submit(model.solve, base / f"code{code}", header, netlist, coil, code=code, vctrl=level,
-                                   start=centre) for code in range(8) if code != CENTRE_CODE}
-        points = {CENTRE_CODE: centre} | {code: future.result() for code, future in found.items()}
+                              start=points[CENTRE_CODE])
         ends = {(code, vctrl): pool.submit(model.frequency_held, base / f"code{code}_{vctrl:.1f}", header, netlist,
                                            coil, points[code], vctrl=vctrl)
                 for code in range(8) for vctrl in EDGES}
@@ -75,20 +71,12 @@ def long_window():
 
 
 def run_logic(folder, bands):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise calibration.CalibrationError(f"{tool} is not installed")
-    folder.mkdir(parents=True, exist_ok=True)
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches/cal_tb.sv")]
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "cal_tb", "-o", "cal.vvp", *sources],
-                              cwd=folder, capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise calibration.CalibrationError(f"iverilog failed: {compiled.stderr.strip()}")
+    program = icarus.compile_bench(folder, ROOT / "benches/cal_tb.sv", "cal_tb")
     arguments = [f"+f{code}={band.hold * 1e6:.6f}" for code, band in enumerate(bands)]
     arguments += [f"+fref={FREF}", f"+first={CHANNELS[0] * 1_000_000}", f"+last={CHANNELS[-1] * 1_000_000}",
                   f"+step={CHANNELS.step * 1_000_000}", f"+limit={LIMIT_CYCLES}"]
     try:
-        ran = subprocess.run(["vvp", "-n", "cal.vvp", *arguments], cwd=folder, capture_output=True, text=True,
+        ran = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=folder, capture_output=True, text=True,
                              timeout=600)
     except subprocess.TimeoutExpired:
         raise calibration.CalibrationError("the calibration testbench timed out") from None
@@ -130,4 +118,4 @@ def main():
 
 
 if __name__ == "__main__":
-    whole.bench_main(main, errors=(model.ModelError, calibration.CalibrationError))
+    whole.bench_main(main, errors=(model.ModelError, calibration.CalibrationError, icarus.IcarusError))

@@ -4,15 +4,17 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from ossra import icarus  # noqa: E402
+
 TESTBENCH = ROOT / "benches" / "logic_tb.sv"
 REQUIRED = ("failures", "reset_unknowns")
-TIME_LIMIT = 300        # s, each of compile and run
+TIME_LIMIT = 300        # s
 
 FIGURE = re.compile(r"([a-z_]+) = (-?\d+(?:\.\d+)?)")
 FAILED = re.compile(r"failed: (\S+): (.+)")
@@ -62,22 +64,10 @@ def run(command, folder, log):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
-    folder.mkdir(parents=True, exist_ok=True)
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise LogicError(f"{tool} is not on PATH")
-
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
-    if not sources:
-        raise LogicError("no SystemVerilog in rtl/")
-    if not TESTBENCH.is_file():
-        raise LogicError(f"{TESTBENCH} is missing")
-
-    program = folder / "logic.vvp"
-    compiled = run(["iverilog", "-g2012", "-o", str(program), str(TESTBENCH), *map(str, sources)],
-                   folder, folder / "compile.log")
-    if compiled.stderr.strip():
-        print(compiled.stderr.strip())
+    program = icarus.compile_bench(folder, TESTBENCH, "logic_tb")
+    warnings = (folder / "compile.log").read_text().strip()
+    if warnings:
+        print(warnings)
 
     # vvp writes nothing to stderr in a clean run, so anything there counts as unparsed
     result = run(["vvp", "-n", str(program)], folder, folder / "logic.log")
@@ -94,6 +84,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except LogicError as error:
+    except (LogicError, icarus.IcarusError) as error:
         print(f"error: {error}")
         sys.exit(1)

@@ -48,14 +48,15 @@ def startup(base, header, netlist, swing):
 
 def main():
     header, netlist, base = whole.signoff_paths()
-    figures = whole.steady_state(base / "code4", header, netlist)
+    # the DC point that the steady run starts from, printed before the swing builds
+    point = whole.operating_point(base / "code4" / "op", whole.Setting(), header, netlist)
+    figures = whole.steady_state(base / "code4", header, netlist, point=point)
     figures |= startup(base, header, netlist, figures["tank_mv"] / 1e3)
-    # the DC point that every steady run starts from, before the swing builds
-    point = whole.running_point(base / "point", whole.Setting(), header, netlist)
+    common_mode = (point["op_tp"] + point["op_tn"]) / 2
     figures["op_top_v"] = point["op_top"]
-    figures["op_cm_v"] = point["op_cm"]
+    figures["op_cm_v"] = common_mode
     figures["op_tail_vsd_mv"] = (point["op_pin"] - point["op_top"]) * 1e3
-    figures["op_pmos_vsd_v"] = point["op_top"] - point["op_cm"]
+    figures["op_pmos_vsd_v"] = point["op_top"] - common_mode
     figures["op_idd_ma"] = point["op_idd"] * 1e3
     idle = whole.standby(base / "standby", whole.Setting(), header, netlist)
     figures["idd_standby_ua"] = idle["op_idd"] * 1e6

@@ -94,10 +94,6 @@ def worst_slacks(text):
     return slacks["max"], slacks["min"]
 
 
-def worst_slack(text):
-    return min(worst_slacks(text))
-
-
 def sta_health(text):
     """Raise unless every loaded net is annotated, check_setup is clean and nothing failed."""
     for line in text.splitlines():

@@ -407,6 +407,14 @@ def solve(folder, header, netlist, coil, code=4, vctrl=0.9, vdd=None, start=None
                  third=third)
 
 
+def solve_codes(pool, folder, header, netlist, coil, vctrl, centre_code=4):
+    """Every code at one control voltage: the centre code solved here, the others on the pool started from it."""
+    centre = solve(folder / f"code{centre_code}", header, netlist, coil, code=centre_code, vctrl=vctrl)
+    found = {code: pool.submit(solve, folder / f"code{code}", header, netlist, coil, code=code, vctrl=vctrl,
+                               start=centre) for code in range(8) if code != centre_code}
+    return {code: centre if code == centre_code else found[code].result() for code in range(8)}
+
+
 def frequency_held(folder, header, netlist, coil, point, **change):
     """Im Y zero from one block run at a settled point's swing and frequency, with a control or code changed.
 

@@ -202,48 +202,33 @@ def run_ngspice(folder, text, minutes=20):
     return log
 
 
-def operating_point(folder, setting, header, netlist):
+# ngspice expressions printed at an operating point, each as op_NAME
+POINT = {"tp": "v(xdut.tp)", "tn": "v(xdut.tn)", "top": "v(xdut.top)", "gate": "v(xdut.xtail.gate)",
+         "pin": "v(vdd)", "idd": "-i(vsup)"}
+STANDBY = {"idd": "-i(vsup)", "ibuf": BUFFER_CURRENT}
+
+
+def printed_point(folder, setting, header, netlist, expressions):
+    """One operating point of the whole circuit, with each named expression read back as op_NAME."""
     lines, vdd = deck(setting, header, netlist)
-    text = "\n".join(lines + [
-        ".control", "set num_threads=1", "op",
-        "let cm = v(xdut.tp)", "let tn = v(xdut.tn)", "let top = v(xdut.top)", "let gate = v(xdut.xtail.gate)",
-        'echo "op_cm = $&cm"', 'echo "op_tn = $&tn"', 'echo "op_top = $&top"', 'echo "op_gate = $&gate"',
-        "echo run_done = 1", ".endc", ".end"])
-    log = run_ngspice(folder, text)
+    control = [".control", "set num_threads=1", "op"]
+    for name, expression in expressions.items():
+        control += [f"let {name} = {expression}", f'echo "op_{name} = $&{name}"']
+    log = run_ngspice(folder, "\n".join(lines + control + ["echo run_done = 1", ".endc", ".end"]))
     values = {name: float(value) for name, value in re.findall(r"^(op_\w+) = (\S+)", log, re.M)}
-    if len(values) != 4:
+    if set(values) != {f"op_{name}" for name in expressions}:
         raise RunError(f"operating point in {folder} printed {sorted(values)}")
     return values
+
+
+def operating_point(folder, setting, header, netlist):
+    """The point with en high that every steady run starts from: tp, tn, top, the tail gate, vdd and its current."""
+    return printed_point(folder, setting, header, netlist, POINT)
 
 
 def standby(folder, setting, header, netlist):
     """Supply current and the buffer's share of it at the operating point with en low."""
-    lines, vdd = deck(replace(setting, enable_at=1.0), header, netlist)
-    text = "\n".join(lines + [
-        ".control", "set num_threads=1", "op",
-        "let idd = -i(vsup)", f"let ibuf = {BUFFER_CURRENT}",
-        'echo "op_idd = $&idd"', 'echo "op_ibuf = $&ibuf"', "echo run_done = 1", ".endc", ".end"])
-    log = run_ngspice(folder, text)
-    values = {name: float(value) for name, value in re.findall(r"^(op_\w+) = (\S+)", log, re.M)}
-    if len(values) != 2:
-        raise RunError(f"standby operating point in {folder} printed {sorted(values)}")
-    return values
-
-
-def running_point(folder, setting, header, netlist):
-    """Operating point with en high: top, the tank's common mode, the tail gate and the supply current."""
-    lines, vdd = deck(setting, header, netlist)
-    text = "\n".join(lines + [
-        ".control", "set num_threads=1", "op",
-        "let top = v(xdut.top)", "let cm = (v(xdut.tp) + v(xdut.tn)) / 2", "let gate = v(xdut.xtail.gate)",
-        "let pin = v(vdd)", "let idd = -i(vsup)",
-        'echo "op_top = $&top"', 'echo "op_cm = $&cm"', 'echo "op_gate = $&gate"', 'echo "op_pin = $&pin"',
-        'echo "op_idd = $&idd"', "echo run_done = 1", ".endc", ".end"])
-    log = run_ngspice(folder, text)
-    values = {name: float(value) for name, value in re.findall(r"^(op_\w+) = (\S+)", log, re.M)}
-    if len(values) != 5:
-        raise RunError(f"operating point in {folder} printed {sorted(values)}")
-    return values
+    return printed_point(folder, replace(setting, enable_at=1.0), header, netlist, STANDBY)
 
 
 def transient(folder, setting, header, netlist):
@@ -344,22 +329,23 @@ PRESET_STOP = 30e-9     # preset run, for the mean of top
 GATE_LIMIT = 1e-3       # V, cycle-average tail gate against the reference gate
 
 
-def settled_start(folder, header, netlist, preset=None, **conditions):
+def settled_start(folder, header, netlist, preset=None, point=None, **conditions):
     """Initial conditions for a run that starts in steady oscillation: tank common mode, top and tail gate.
 
-    A preset (top's mean and the gate's kick) found by another run of the same bench may be passed in; the
-    operating point is always this run's own.
+    A preset (top's mean and the gate's kick) found by another run of the same bench may be passed in, and so
+    may this run's own operating point where the bench has already found it at the same conditions.
     """
-    point = operating_point(folder / "op", Setting(**conditions), header, netlist)
+    if point is None:
+        point = operating_point(folder / "op", Setting(**conditions), header, netlist)
     if preset is None:
-        preset = preset_runs(folder, header, netlist, point["op_cm"], **conditions)
-    return {"common_mode": point["op_cm"], "top_ic": preset["top"], "gate_ic": point["op_gate"] - preset["kick"]}
+        preset = preset_runs(folder, header, netlist, point["op_tp"], **conditions)
+    return {"common_mode": point["op_tp"], "top_ic": preset["top"], "gate_ic": point["op_gate"] - preset["kick"]}
 
 
 def find_preset(folder, header, netlist, **conditions):
     """top's mean under oscillation and the tail gate's kick, for runs of other conditions to share."""
     point = operating_point(folder / "op", Setting(**conditions), header, netlist)
-    return preset_runs(folder, header, netlist, point["op_cm"], **conditions)
+    return preset_runs(folder, header, netlist, point["op_tp"], **conditions)
 
 
 def preset_runs(folder, header, netlist, common_mode, **conditions):
@@ -383,9 +369,9 @@ def preset_runs(folder, header, netlist, common_mode, **conditions):
 
 
 def steady_state(folder, header, netlist, save=("tank", "out", "outp", "outn", "isup", "top", "vddpin", "gate", "iref"),
-                 window=WINDOW, stop=100e-9, preset=None, **conditions):
+                 window=WINDOW, stop=100e-9, preset=None, point=None, **conditions):
     """A settled whole-circuit run: frequency, swing, current and the tail's state over whole cycles."""
-    start = settled_start(folder, header, netlist, preset=preset, **conditions)
+    start = settled_start(folder, header, netlist, preset=preset, point=point, **conditions)
 
     # measured run
     # Where the gate is still off by more than half the limit, the run is repeated once with the preset

@@ -4,7 +4,6 @@
 
 import argparse
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -16,7 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from ossra import meter, whole  # noqa: E402
+from ossra import icarus, meter, whole  # noqa: E402
 
 CONFIG = "sweeps/cal_transistors.toml"
 BENCH = "cal_transistors"
@@ -87,17 +86,8 @@ def cosim_deck(setting, header, netlist, vvp):
 
 
 def compile_logic(folder, channel_hz):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} is not installed")
-    folder.mkdir(parents=True, exist_ok=True)
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches/cal_cosim.sv")]
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "cal_cosim", f"-Pcal_cosim.CHANNEL_HZ={channel_hz:.1f}",
-                               f"-Pcal_cosim.DIVIDE={DIVIDE}", "-o", "cal_cosim.vvp", *sources],
-                              cwd=folder, capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
-    return "cal_cosim.vvp"
+    parameters = {"CHANNEL_HZ": f"{channel_hz:.1f}", "DIVIDE": DIVIDE}
+    return icarus.compile_bench(folder, ROOT / "benches/cal_cosim.sv", "cal_cosim", parameters).name
 
 
 # ---------------------------------------------------------------- logic record
@@ -405,7 +395,7 @@ def main(argv=None):
     if args.corner_run:
         if args.channel is None:
             parser.error("--corner-run needs --channel")
-        whole.bench_main(lambda: corner_run(args.channel, args.periods), errors=(BenchError, meter.MeterError))
+        whole.bench_main(lambda: corner_run(args.channel, args.periods), errors=(BenchError, meter.MeterError, icarus.IcarusError))
         return 0
 
     out = Path(args.out)

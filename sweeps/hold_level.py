@@ -37,10 +37,7 @@ def corner_run():
     coil = model.read_coil(base / "coil", header, netlist)
     middle = 0.5 * vdd
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        centre = model.solve(base / "code4", header, netlist, coil, code=4, vctrl=middle)
-        found = {code: pool.submit(model.solve, base / f"code{code}", header, netlist, coil, code=code,
-                                   vctrl=middle, start=centre) for code in range(8) if code != 4}
-        points = {4: centre} | {code: future.result() for code, future in found.items()}
+        points = model.solve_codes(pool, base, header, netlist, coil, middle)
         levels = sorted({*EDGES, *(share * vdd for share in SHARES)})
         held = {(code, level): pool.submit(model.frequency_held, base / f"code{code}_{level:.4f}", header, netlist,
                                            coil, points[code], vctrl=level)

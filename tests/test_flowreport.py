@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from ossra.flowreport import (FlowReportError, antenna_violations, cell_usage, read_text, route_drc,
-                              sta_health, worst_slack, worst_slacks)
+                              sta_health, worst_slacks)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -65,13 +65,11 @@ def test_missing_report():
 def test_slacks_setup_printed_first():
     text = case("flow_sta_setup_first.log")
     assert worst_slacks(text) == (3.5, -0.2)
-    assert worst_slack(text) == -0.2
 
 
 def test_slacks_hold_printed_first():
     text = case("flow_sta_hold_first.log")
     assert worst_slacks(text) == (-1.5, 2.0)
-    assert worst_slack(text) == -1.5
 
 
 @pytest.mark.parametrize("name", ["flow_sta_no_hold.log", "flow_sta_infinite.log",
