@@ -135,7 +135,7 @@ Only SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that ever
 | `flow/`              | ossra_cal's flow settings, constraints and script                      |
 | `layout/`            | one Magic script a drawn block (pair, varactor, bank, tail)            |
 | `benches/`           | block decks, the whole-circuit command benches, and the logic, cal and flow benches with their SystemVerilog testbenches |
-| `ossra/`             | coil sizer, first-harmonic model, core noise and Leeson's estimate, frequency meter, pushing extractor, whole-circuit runs, finger merge and its capacitance check, the cal bench's judge and the flow's report reader |
+| `ossra/`             | coil sizer, first-harmonic model, core noise and Leeson's estimate, frequency meter, pushing extractor, whole-circuit runs, finger merge and its capacitance check, the cal bench's judge, the flow's report reader and the Icarus compile of ossra_cal with a testbench |
 | `ossra/tank.toml`    | the sizer's inputs                                                     |
 | `signoff/`           | sign-off configurations (the VCO and each drawn block), the locked limits' copy and the pending list |
 | `sweeps/`            | the corner crossings, the hold-level sweep and the transistor calibration, outside CI |
