@@ -20,7 +20,7 @@ PRESET_CODE = 4
 def band_run(point, header, netlist, base, presets):
     code, vctrl = point
     return whole.steady_state(base / f"code{code}_{vctrl:.1f}", header, netlist, code=code, vctrl=vctrl,
-                              save=("tank", "top", "vddpin", "gate", "iref", "vctrl"),
+                              save=("tank", "top", "vddpin", "gate", "bias", "vctrl"),
                               window=whole.SHORT_WINDOW, stop=50e-9, preset=presets[vctrl])
 
 

@@ -19,7 +19,7 @@ CENTRE_CODE = 4
 
 def transistors(base, header, netlist, code, preset):
     return whole.steady_state(base / f"whole/code{code}", header, netlist, code=code, vctrl=VCTRL,
-                              save=("tank", "gate", "iref"), window=whole.SHORT_WINDOW, stop=50e-9, preset=preset)
+                              save=("tank", "gate", "bias"), window=whole.SHORT_WINDOW, stop=50e-9, preset=preset)
 
 
 def main():

@@ -16,6 +16,7 @@ SETTLED = 0.9           # share of the steady swing that counts as started
 MINIMUM_SWING = 0.2     # V, least steady swing for which t90 is printed
 DUTY_WINDOW = 5e-9      # s, windows in which the outputs' duty cycle is judged after enable
 DUTY_BOUNDS = (0.4, 0.6)
+STEADY_SAVE = ("tank", "out", "outp", "outn", "isup", "top", "mid", "vddpin", "gate", "bias")
 
 
 def startup(base, header, netlist, swing):
@@ -50,7 +51,7 @@ def main():
     header, netlist, base = whole.signoff_paths()
     # the DC point that the steady run starts from, printed before the swing builds
     point = whole.operating_point(base / "code4" / "op", whole.Setting(), header, netlist)
-    figures = whole.steady_state(base / "code4", header, netlist, point=point)
+    figures = whole.steady_state(base / "code4", header, netlist, point=point, save=STEADY_SAVE)
     figures |= startup(base, header, netlist, figures["tank_mv"] / 1e3)
     common_mode = (point["op_tp"] + point["op_tn"]) / 2
     figures["op_top_v"] = point["op_top"]

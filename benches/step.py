@@ -28,7 +28,7 @@ def main():
     header, netlist, base = whole.signoff_paths()
     start = whole.settled_start(base / "code4", header, netlist)
     setting = whole.Setting(stop=STOP, supply_step=STEP, step_at=STEP_AT, **start,
-                            save=["tank", "gate", "iref", "vddpin", "isup", "ibuf"])
+                            save=["tank", "gate", "bias", "vddpin", "isup", "ibuf"])
     waves, vdd = whole.transient(base / "code4" / "step", setting, header, netlist)
     figures = pushing.step_response(waves.time, waves["tank"], STEP_AT, STEP, before=SETTLED, after=AFTER, early=EARLY)
 
@@ -38,7 +38,7 @@ def main():
                "after": (STEP_AT + AFTER[0], STEP_AT + AFTER[1])}
     gate, core = {}, {}
     for name, (first, last) in windows.items():
-        gate[name] = window_mean(waves, waves["gate"] - waves["iref"], first, last)
+        gate[name] = window_mean(waves, waves["gate"] - waves["bias"], first, last)
         core[name] = window_mean(waves, waves["isup"] - waves["ibuf"], first, last)
     for name in ("early", "after"):
         print(f"{name}: tail gate {(gate[name] - gate['before']) * 1e3:+.3f} mV against the reference gate, "

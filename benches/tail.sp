@@ -17,9 +17,11 @@ set num_threads=1
 op
 let vdd_v    = v(vdd)
 let i_tail_ma = i(vtop)*1e3
-let vsg_ref_mv = (v(vdd)-v(iref))*1e3
+let vsg_ref_mv = (v(vdd)-v(xdut.bias))*1e3
+let cascode_bias_mv = (v(xdut.bias)-v(iref))*1e3
 echo "i_tail_ma = $&i_tail_ma"
 echo "vsg_ref_mv = $&vsg_ref_mv"
+echo "cascode_bias_mv = $&cascode_bias_mv"
 
 * ---------------------------------------------------------------- saturation
 let top_lo = vdd_v-0.6
@@ -38,13 +40,14 @@ echo "g_out_ua_per_v = $&g_out_ua_per_v"
 echo "r_out_kohm = $&r_out_kohm"
 
 * ---------------------------------------------------------------- filter
-* AC current into iref: v(gate)/i has its pole at C (R + 1/gm), and
-* v(gate)/v(iref) at RC alone. Together with the DC 1/gm they give R and C.
+* AC current into iref reaches the reference gate through the cascode bias resistor.
+* v(gate)/i has its pole at C (R + 1/gm), and v(gate)/v(bias) at RC alone.
+* Together with the DC 1/gm they give R and C.
 alter @isink[acmag]=1
 ac dec 200 1k 100meg
 let h_all = mag(v(xdut.gate))/mag(v(xdut.gate)[0])
-let h_rc  = mag(v(xdut.gate)/v(iref))
-let r_diode = mag(v(iref)[0])
+let h_rc  = mag(v(xdut.gate)/v(xdut.bias))
+let r_diode = mag(v(xdut.bias)[0])
 meas ac f_all when h_all=0.70711 fall=1
 meas ac f_rc  when h_rc=0.70711 fall=1
 let filter_mhz = f_all/1e6

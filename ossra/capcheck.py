@@ -28,7 +28,8 @@ CELLS = {
     "vco_pair": ({"vdd": 1.8, "vss": 0, "top": 1.3, "tp": 0.78, "tn": 0.78, "en": 1.8}, ["tp", "tn"]),
     "vco_varactor": ({"tp": 0.78, "tn": 0.78, "vctrl": 0.9, "vss": 0}, ["tp", "tn"]),
     "vco_bank": ({"tp": 0.78, "tn": 0.78, "b0": 0, "b1": 0, "b2": 1.8, "vss": 0}, ["tp", "tn"]),
-    "vco_tail": ({"vdd": 1.8, "vss": 0, "iref": 0.73, "top": 1.3, "gate": 0.73}, ["gate"]),
+    "vco_tail": ({"vdd": 1.8, "vss": 0, "iref": 0.60, "top": 1.3, "bias": 0.72, "gate": 0.72, "mid": 1.6},
+                 ["gate", "bias", "mid"]),
 }
 
 

@@ -29,6 +29,10 @@ DAMPED_FROM = 4
 START_FREQUENCY = 2.44e9
 START_AMPLITUDE = 1.0   # V, differential peak
 
+# pushing through the tail
+TAIL_SUPPLIES = (1.71, 1.89)    # V, the supply range
+REFERENCES = (90e-6, 110e-6)    # A, either side of the reference sink
+
 
 class ModelError(whole.RunError):
     pass
@@ -162,6 +166,7 @@ class Drive:
     vctrl: float = 0.9
     top: float | None = None
     third: complex = 0j     # third harmonic of V(tp) - V(tn), a phasor on the fundamental's time axis
+    reference: float = whole.IREF
 
 
 BLOCKS = ("core", "varactor", "bank", "buffer")
@@ -174,7 +179,7 @@ def block_lines(block, drive, loads):
     if block == "core":
         return lines + [
             f"vsup_core sup_core 0 {drive.vdd}", f"rsup_core sup_core vdd_core {whole.SUPPLY_SOURCE}",
-            f"isink iref 0 {whole.IREF}", f"ven_core ens_core 0 {drive.vdd}", "ren_core ens_core en_core 100",
+            f"isink iref 0 {drive.reference}", f"ven_core ens_core 0 {drive.vdd}", "ren_core ens_core en_core 100",
             f"xpair vdd_core 0 top {p} {n} en_core vco_pair", "xtail vdd_core 0 iref top vco_tail",
             f"ctop top 0 {loads['top']}"]
     if block == "varactor":
@@ -321,6 +326,7 @@ class Point:
     loads: dict = field(default_factory=dict)
     rounds: int = 0
     third: complex = 0j
+    reference: float = whole.IREF
 
 
 def routing_load(loads):
@@ -350,11 +356,12 @@ def third_harmonic(frequency, coil, loads, runs, drive_third):
     return -source / (linear + blocks)
 
 
-def solve(folder, header, netlist, coil, code=4, vctrl=0.9, vdd=None, start=None):
+def solve(folder, header, netlist, coil, code=4, vctrl=0.9, vdd=None, start=None, reference=whole.IREF):
     """Frequency and amplitude of one setting, with every block run again until both settle.
 
     The amplitude is where the core's first-harmonic conductance cancels the tank's loss, found by secant
-    steps on the block runs. The bound min((4/pi) I_tail R_p, V(top)) is kept beside it.
+    steps on the block runs. The bound min((4/pi) I_tail R_p, V(top)) is kept beside it. reference is the
+    current drawn out of iref, which the tail mirrors.
     """
     vdd = whole.corner_vdd() if vdd is None else vdd
     routing = routing_loads()
@@ -363,7 +370,7 @@ def solve(folder, header, netlist, coil, code=4, vctrl=0.9, vdd=None, start=None
     third = start.third if start else 0j
     previous = None
     for round_ in range(1, ITERATIONS + 1):
-        drive = Drive(level, frequency, vdd, code=code, vctrl=vctrl, top=top, third=third)
+        drive = Drive(level, frequency, vdd, code=code, vctrl=vctrl, top=top, third=third, reference=reference)
         runs = measure_blocks(folder / f"round{round_}", drive, header, netlist, routing)
         loads, passive, whole_load = tank_loads(runs, routing)
         new_third = third_harmonic(frequency, coil, loads, runs, third)
@@ -387,7 +394,7 @@ def solve(folder, header, netlist, coil, code=4, vctrl=0.9, vdd=None, start=None
                         f"loss {conductance:.6e} S, slope {slope:.6e} S/V, Im Y zero {new_frequency:.6e} Hz, "
                         f"third {abs(third):.6f} V at {math.degrees(np.angle(third)):.1f} deg\n")
         previous = (level, excess)
-        tail_current = runs["supply_current"] - whole.IREF
+        tail_current = runs["supply_current"] - reference
         top = runs["top"]
         settled = (abs(new_frequency / frequency - 1) < TOLERANCE and abs(new_level / level - 1) < AMPLITUDE_TOLERANCE
                    and abs(new_third - third) < AMPLITUDE_TOLERANCE * level)
@@ -404,7 +411,7 @@ def solve(folder, header, netlist, coil, code=4, vctrl=0.9, vdd=None, start=None
                  common_mode=runs["common_mode"], tail_current=tail_current, supply_swing=top,
                  bound=amplitude(tail_current, conductance, top),
                  quality=quality(frequency, coil, whole_load), conductance=conductance, loads=loads, rounds=round_,
-                 third=third)
+                 third=third, reference=reference)
 
 
 def solve_codes(pool, folder, header, netlist, coil, vctrl, centre_code=4):
@@ -421,7 +428,7 @@ def frequency_held(folder, header, netlist, coil, point, **change):
     The swing is held, so a tuning gain from it leaves out the swing's own change with the control.
     """
     drive = Drive(point.amplitude, point.frequency, point.vdd, code=point.code, vctrl=point.vctrl, top=point.supply_swing,
-                  third=point.third)
+                  third=point.third, reference=point.reference)
     drive = replace(drive, **change)
     routing = routing_loads()
     _, _, whole_load = tank_loads(measure_blocks(folder, drive, header, netlist, routing), routing)
@@ -433,3 +440,98 @@ def tuning_gain(folder, header, netlist, coil, point, step=0.1):
     low = frequency_held(folder / "below", header, netlist, coil, point, vctrl=point.vctrl - step)
     high = frequency_held(folder / "above", header, netlist, coil, point, vctrl=point.vctrl + step)
     return (high - low) / (2 * step)
+
+
+# ---------------------------------------------------------------- pushing through the tail
+
+def slope(pairs):
+    """dy/dx between exactly two (x, y) pairs, the same in either order."""
+    pairs = list(pairs)
+    if len(pairs) != 2:
+        raise ModelError(f"a slope needs two points, not {len(pairs)}")
+    (x_first, y_first), (x_second, y_second) = pairs
+    if not all(math.isfinite(value) for value in (x_first, y_first, x_second, y_second)):
+        raise ModelError(f"a slope from {pairs} is not finite")
+    if x_first == x_second:
+        raise ModelError(f"both points sit at {x_first:g}")
+    return (y_second - y_first) / (x_second - x_first)
+
+
+def tail_deck(header, netlist, top, supplies, reference=whole.IREF):
+    """vco_tail alone with top held, one operating point a supply."""
+    lines = [
+        f"* vco_tail alone, top held at {top:.6f} V",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f"vsup sup 0 {supplies[0]}",
+        f"rsup sup vdd {whole.SUPPLY_SOURCE}",
+        f"isink iref 0 {reference}",
+        f"vtop top 0 {top:.6f}",
+        "xtail vdd 0 iref top vco_tail",
+        ".control",
+        "set num_threads=1",
+        # echo gives six digits, too few for a current change of 1% across the supply range
+        "set numdgt=12",
+    ]
+    for index, supply in enumerate(supplies):
+        lines += [
+            f"alter vsup dc = {supply}",
+            "op",
+            f"let tail_supply_{index} = v(sup)",
+            f"let tail_current_{index} = i(vtop)",
+            f"print tail_supply_{index}",
+            f"print tail_current_{index}",
+        ]
+    return "\n".join(lines + ["echo run_done = 1", ".endc", ".end"])
+
+
+def read_tail_log(path, supplies):
+    """(supply, tail current in A) at each supply from the tail run's log."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no tail run log at {path}")
+    log = path.read_text()
+    if not re.search(r"^run_done = 1\s*$", log, re.M):
+        raise ModelError(f"the tail run in {path} did not finish")
+    printed = dict(re.findall(r"^(tail_\w+) = (\S+)\s*$", log, re.M))
+    expected = {f"tail_{name}_{index}" for index in range(len(supplies)) for name in ("supply", "current")}
+    if set(printed) != expected:
+        raise ModelError(f"the tail run in {path} printed {sorted(printed)}")
+
+    pairs = []
+    for index, supply in enumerate(supplies):
+        try:
+            read_supply, current = float(printed[f"tail_supply_{index}"]), float(printed[f"tail_current_{index}"])
+        except ValueError:
+            raise ModelError(f"the tail run in {path} printed no number for {supply} V") from None
+        if not abs(read_supply - supply) < 1e-6:
+            raise ModelError(f"the tail run in {path} ran at {read_supply} V where {supply} V was set")
+        if not 0 < current < 1:
+            raise ModelError(f"the tail sources {current} A at {supply} V in {path}")
+        pairs.append((supply, current))
+    return pairs
+
+
+def tail_current_per_volt(folder, header, netlist, top, supplies=TAIL_SUPPLIES, reference=whole.IREF):
+    """dI_tail/dvdd in A/V of the tail alone, with top held at a settled point's mean."""
+    try:
+        whole.run_ngspice(Path(folder), tail_deck(header, netlist, top, supplies, reference))
+    except (whole.RunError, OSError) as error:
+        raise ModelError(f"tail run: {error}") from None
+    return slope(read_tail_log(Path(folder) / "run.log", supplies))
+
+
+def frequency_per_current(folder, header, netlist, coil, point, references=REFERENCES):
+    """df/dI_tail in Hz/A from two solves at reference currents either side of the point's, both started there,
+    and the two points."""
+    found = [solve(Path(folder) / f"iref{reference * 1e6:.0f}u", header, netlist, coil, code=point.code,
+                   vctrl=point.vctrl, vdd=point.vdd, start=point, reference=reference) for reference in references]
+    return slope([(each.tail_current, each.frequency) for each in found]), found
+
+
+def tail_pushing(current_per_volt, frequency_per_current):
+    """Supply pushing through the tail in Hz/V: (dI_tail/dvdd) (df/dI_tail), with its sign."""
+    product = current_per_volt * frequency_per_current
+    if not math.isfinite(product):
+        raise ModelError(f"pushing through the tail from {current_per_volt} A/V and {frequency_per_current} Hz/A")
+    return product

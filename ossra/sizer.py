@@ -10,8 +10,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ossra import spiral
-from ossra.gp import Infeasible, solve, variable
-from ossra.technology import KIT_M5_DW_UM, KIT_M5_SHEET_OHM, SKY130
+from ossra.gp import GPError, Infeasible, solve, variable
+from ossra.technology import SKY130, STACKS
 
 DEFAULT_INPUT = Path(__file__).with_name("tank.toml")
 COMMAND       = "python3 -m ossra.sizer --write circuit/coil.sp"
@@ -29,6 +29,7 @@ SCHEMA = {
     "load": ("c_fixed_side_pf", "alpha"),
     "coil": ("d_out_max_um", "turns_grid", "length_grid_um"),
 }
+NAMES = {"coil": ("stacks",)}
 
 
 @dataclass(frozen=True)
@@ -42,6 +43,7 @@ class Tank:
     d_out_max_um: float
     turns_grid: float
     length_grid_um: float
+    stacks: tuple
 
     @property
     def c_fixed_diff_pf(self):
@@ -65,7 +67,7 @@ def read_tank(path=DEFAULT_INPUT):
         section = data.get(table)
         if not isinstance(section, dict):
             raise TankInputError(f"tank input {path}: table [{table}] is missing")
-        extra = sorted(set(section) - set(keys))
+        extra = sorted(set(section) - set(keys) - set(NAMES.get(table, ())))
         if extra:
             raise TankInputError(f"tank input {path}: unknown key(s) in [{table}]: {', '.join(extra)}")
         for key in keys:
@@ -78,12 +80,26 @@ def read_tank(path=DEFAULT_INPUT):
                 raise TankInputError(f"tank input {path}: [{table}] {key} = {value} must be positive")
             values[key] = float(value)
 
-    tank = Tank(**values)
-    if not tank.f_min_ghz < tank.f_carrier_ghz < tank.f_max_ghz:
+    if not values["f_min_ghz"] < values["f_carrier_ghz"] < values["f_max_ghz"]:
         raise TankInputError(f"tank input {path}: f_min_ghz < f_carrier_ghz < f_max_ghz must hold")
-    if tank.srf_ratio < 1 or tank.alpha <= 1:
+    if values["srf_ratio"] < 1 or values["alpha"] <= 1:
         raise TankInputError(f"tank input {path}: srf_ratio must be at least 1 and alpha above 1")
-    return tank
+    return Tank(**values, stacks=_read_stacks(path, data["coil"]))
+
+
+def _read_stacks(path, section):
+    if "stacks" not in section:
+        raise TankInputError(f"tank input {path}: [coil] stacks is missing")
+    stacks = section["stacks"]
+    if not isinstance(stacks, list) or not stacks or not all(isinstance(name, str) for name in stacks):
+        raise TankInputError(f"tank input {path}: [coil] stacks = {stacks!r} is not a list of stack names")
+    unknown = [name for name in stacks if name not in STACKS]
+    if unknown:
+        raise TankInputError(f"tank input {path}: [coil] stacks: unknown stack(s) {', '.join(map(repr, unknown))}; "
+                             f"known are {', '.join(STACKS)}")
+    if len(set(stacks)) != len(stacks):
+        raise TankInputError(f"tank input {path}: [coil] stacks names a stack twice")
+    return tuple(stacks)
 
 
 # ---------------------------------------------------------------- program
@@ -114,8 +130,8 @@ def _program(tank, technology, fixed_turns=None):
         ((ratio - 1) * (c_coil + c_load) / (1e-12 * c_max) + ratio * c_min / c_max <= 1).named("eq19_span"),
         (c_max <= tank.alpha * c_min).named("alpha"),
         (omega_sr ** 2 * ls * c_coil + rs ** 2 * c_coil / ls <= 1).named("eq13_srf"),
-        (w >= technology.met5_width_min_um).named("w_min"),
-        (s >= technology.met5_spacing_min_um).named("s_min"),
+        (w >= technology.stack.width_min_um).named("w_min"),
+        (s >= technology.stack.spacing_min_um).named("s_min"),
         (d_out <= tank.d_out_max_um).named("d_out_max"),
         (d_avg + n * s + n * w <= d_out).named("eq14_geometry"),
         (d_out <= 2 * d_avg).named("d_in_open"),
@@ -144,7 +160,30 @@ def _meets(design):
 
 
 def size(tank, technology=SKY130):
-    """Best spiral on the drawing grid, and the figures of that rounded design.
+    """Best spiral over the stacks that the tank input offers.
+
+    The stack is a discrete choice, so each is sized on its own and the rounded design with the
+    highest R_tank is kept; on equal R_tank the first offered stays.
+    """
+    offers, designs, reasons = [], {}, []
+    for name in tank.stacks:
+        try:
+            designs[name] = size_stack(tank, technology.with_stack(name))
+        except Infeasible as error:
+            offers.append(Offer(name, None, None))
+            reasons.append(f"{name}: {error}")
+            continue
+        offers.append(Offer(name, designs[name].figures()["Rtank_ohm"], 1 / designs[name].continuous_objective))
+    feasible = [offer for offer in offers if offer.rtank_ohm is not None]
+    if not feasible:
+        raise Infeasible("no offered stack is feasible; " + "; ".join(reasons))
+    best = designs[max(feasible, key=lambda offer: offer.rtank_ohm).stack]
+    best.offers = tuple(offers)
+    return best
+
+
+def size_stack(tank, technology):
+    """Best spiral on the drawing grid for one stack, and the figures of that rounded design.
 
     Turns are the coarsest step, so each of the two neighbouring quarter turns is fixed and the
     program solved again; width and spacing then take each neighbouring grid value. Rounding can
@@ -163,8 +202,8 @@ def size(tank, technology=SKY130):
             fixed = solve(objective, constraints).values
         except Infeasible:
             continue
-        for width in _grid_neighbours(fixed["w"], grid, low=technology.met5_width_min_um):
-            for spacing in _grid_neighbours(fixed["s"], grid, low=technology.met5_spacing_min_um):
+        for width in _grid_neighbours(fixed["w"], grid, low=technology.stack.width_min_um):
+            for spacing in _grid_neighbours(fixed["s"], grid, low=technology.stack.spacing_min_um):
                 top = _grid_neighbours(fixed["d_out"], grid, high=tank.d_out_max_um)[-1]
                 for step in range(OUTER_STEPS):
                     try:
@@ -183,6 +222,14 @@ def size(tank, technology=SKY130):
 
 # ---------------------------------------------------------------- figures
 
+@dataclass(frozen=True)
+class Offer:
+    """One offered stack's sizing: R_tank of its rounded and continuous optimum, None if infeasible."""
+    stack: str
+    rtank_ohm: float | None
+    continuous_rtank_ohm: float | None
+
+
 @dataclass
 class Design:
     tank: Tank
@@ -190,17 +237,28 @@ class Design:
     coil: spiral.Spiral
     continuous: dict
     continuous_objective: float
+    offers: tuple = ()
+
+    @property
+    def stack(self):
+        return self.technology.stack
 
     @property
     def carrier_hz(self):
         return self.tank.f_carrier_ghz * 1e9
 
-    def figures(self, sheet_ohm=None, narrowing_um=0.0):
-        """Figures of the rounded coil at the carrier; sheet_ohm and narrowing_um select the kit's resistor."""
+    def kit_resistance(self):
+        """Rs of the written netlist at the typical corner: the kit resistors of every metal in parallel."""
+        skin = spiral.skin_factor(self.carrier_hz, self.technology)
+        resistances = [metal.kit_sheet_ohm * skin * self.coil.length / (self.coil.w - 2 * metal.kit_narrowing_um)
+                       for metal in self.stack.metals]
+        return 1 / sum(1 / resistance for resistance in resistances)
+
+    def figures(self, kit=False):
+        """Figures of the rounded coil at the carrier; kit selects the netlist's kit resistors."""
         parts = self.coil.elements(self.carrier_hz, self.technology)
-        if sheet_ohm is not None:
-            parts["Rs"] = (sheet_ohm * spiral.skin_factor(self.carrier_hz, self.technology)
-                           * self.coil.length / (self.coil.w - 2 * narrowing_um))
+        if kit:
+            parts["Rs"] = self.kit_resistance()
         omega = 2 * math.pi * self.carrier_hz
         ls, rs = parts["Ls"], parts["Rs"]
         c_coil = spiral.differential_capacitance(parts)
@@ -229,8 +287,8 @@ class Design:
         }
 
     def model_figures(self):
-        """Figures of the written netlist at the typical corner: the kit's met5 sheet and narrowing."""
-        return self.figures(KIT_M5_SHEET_OHM, KIT_M5_DW_UM)
+        """Figures of the written netlist at the typical corner: the kit's sheets and narrowing."""
+        return self.figures(kit=True)
 
     @property
     def resistor_length_um(self):
@@ -242,15 +300,20 @@ def report(design):
     f = design.figures()
     m = design.model_figures()
     side = lambda diff: 2 * diff
+    stack = design.stack
+    kit = ", ".join(f"{metal.name} {metal.kit_sheet_ohm * 1e3:g} mohm/sq, w - {2 * metal.kit_narrowing_um:g} um"
+                    for metal in stack.metals)
     lines = [
+        f"stack          {stack.name} ({stack.layers}), underpass on {stack.underpass}; "
+        + ", ".join(_offer_text(offer) for offer in design.offers),
         f"geometry       n {coil.n:g}, w {coil.w:g} um, s {coil.s:g} um, d_out {coil.d_out:g} um, "
         f"d_in {coil.d_in:.1f} um, length {coil.length:.1f} um",
         f"continuous     n {design.continuous['n']:.3f}, w {design.continuous['w']:.2f} um, "
         f"s {design.continuous['s']:.2f} um, d_out {design.continuous['d_out']:.2f} um, "
         f"R_tank {1 / design.continuous_objective:.1f} ohm",
         f"L              {f['L_nH']:.3f} nH differential",
-        f"Rs             {f['Rs_ohm']:.3f} ohm (met5 29 mohm/sq), {m['Rs_ohm']:.3f} ohm in the netlist at tt "
-        f"(kit 27.5 mohm/sq, w - {2 * KIT_M5_DW_UM:g} um), skin factor "
+        f"Rs             {f['Rs_ohm']:.3f} ohm ({stack.sheet_ohm * 1e3:.3g} mohm/sq), {m['Rs_ohm']:.3f} ohm "
+        f"in the netlist at tt (kit {kit}), skin factor "
         f"{spiral.skin_factor(design.carrier_hz, design.technology):.3f}",
         f"Q              {f['Q']:.2f} at {design.tank.f_carrier_ghz:g} GHz (netlist at tt {m['Q']:.2f})",
         f"self-resonance {f['srf_GHz']:.2f} GHz",
@@ -266,13 +329,55 @@ def report(design):
     return "\n".join(lines)
 
 
+def _offer_text(offer):
+    if offer.rtank_ohm is None:
+        return f"{offer.stack} infeasible"
+    return f"{offer.stack} R_tank {offer.rtank_ohm:.1f} ohm (continuous {offer.continuous_rtank_ohm:.1f} ohm)"
+
+
 # ---------------------------------------------------------------- netlist
+
+def _stack_lines(design):
+    """Header lines that name the stack and the netlist's resistors."""
+    stack = design.stack
+    skin = spiral.skin_factor(design.carrier_hz, design.technology)
+    if len(stack.metals) == 1:
+        layers = stack.layers
+        resistors = f"the kit's {stack.layers} resistor"
+        coefficients = f"{stack.layers}'s temperature coefficient"
+    else:
+        layers = f"{stack.layers} joined by vias"
+        resistors = f"the kit's {stack.layers} resistors in parallel"
+        coefficients = "each metal's temperature coefficient"
+    coil = design.coil
+    lines = [
+        f"* Square spiral on {layers}: n {coil.n:g}, w {coil.w:g} um, s {coil.s:g} um, d_out {coil.d_out:g} um, "
+        f"d_in {coil.d_in:.1f} um.",
+        f"* Rs is {resistors} over the spiral length {coil.length:.1f} um times the skin",
+        f"* factor {skin:.3f} at the carrier, so the res corners and {coefficients} move it.",
+    ]
+    others = [offer for offer in design.offers if offer.stack != stack.name]
+    if others:
+        lines.append(f"* Stack {stack.name} has the highest R_tank of those offered, "
+                     f"{design.figures()['Rtank_ohm']:.1f} ohm against "
+                     + ", ".join(_other_text(offer) for offer in others) + " (sizer model).")
+    return lines
+
+
+def _other_text(offer):
+    return f"{offer.stack} infeasible" if offer.rtank_ohm is None else f"{offer.rtank_ohm:.1f} ohm on {offer.stack}"
+
 
 def netlist_text(design, command=COMMAND):
     coil = design.coil
     m = design.model_figures()
     parts = coil.elements(design.carrier_hz, design.technology)
     half_length = design.resistor_length_um / 2
+    resistors = []
+    for index, metal in enumerate(design.stack.metals):
+        for number, (start, end) in enumerate((("a", "b"), ("b", "tn")), start=2 * index + 1):
+            name = f"R{number}"
+            resistors.append(f"{name:<7}{start:<5}{end:<5}{metal.kit_model} w={coil.w:g} l={half_length:.2f}")
     rule = "* " + "-" * 70
     return "\n".join([
         rule,
@@ -281,16 +386,11 @@ def netlist_text(design, command=COMMAND):
         f"* Generated by `{command}` from ossra/tank.toml; do not edit.",
         f"* L {m['L_nH']:.3f} nH, Q {m['Q']:.2f} at {design.tank.f_carrier_ghz:g} GHz, self-resonance "
         f"{m['srf_GHz']:.2f} GHz (sizer model, tt).",
-        f"* Square spiral on met5: n {coil.n:g}, w {coil.w:g} um, s {coil.s:g} um, d_out {coil.d_out:g} um, "
-        f"d_in {coil.d_in:.1f} um.",
-        f"* Rs is the kit's met5 resistor over the spiral length {coil.length:.1f} um times the skin",
-        f"* factor {spiral.skin_factor(design.carrier_hz, design.technology):.3f} at the carrier,"
-        " so the res corners and met5's temperature coefficient move it.",
+        *_stack_lines(design),
         "",
         ".subckt coil tp tn vss",
         f"L1     tp   a    {parts['Ls'] * 1e9:.4f}n",
-        f"R1     a    b    sky130_fd_pr__res_generic_m5 w={coil.w:g} l={half_length:.2f}",
-        f"R2     b    tn   sky130_fd_pr__res_generic_m5 w={coil.w:g} l={half_length:.2f}",
+        *resistors,
         f"Cs     tp   tn   {parts['Cs'] * 1e15:.3f}f",
         f"Coxp   tp   sp   {parts['Cox'] * 1e15:.3f}f",
         f"Csip   sp   vss  {parts['Csi'] * 1e15:.3f}f",
@@ -306,7 +406,11 @@ def netlist_text(design, command=COMMAND):
 # ---------------------------------------------------------------- sweep
 
 def sweep(tank, ratios, technology=SKY130):
-    """R_tank of the continuous optimum over f_max/f_min, centre frequency held."""
+    """R_tank of the continuous optimum over f_max/f_min, centre frequency held; None where no optimum was found.
+
+    The plot's points at the ends of the range may leave the solver without an optimum where the
+    self-resonance bound binds, so those are left out of the curve and named, not taken as infeasible.
+    """
     centre = math.sqrt(tank.f_min_ghz * tank.f_max_ghz)
     points = []
     for ratio in ratios:
@@ -317,7 +421,7 @@ def sweep(tank, ratios, technology=SKY130):
         objective, constraints = _program(trial, technology)
         try:
             points.append((ratio, 1 / solve(objective, constraints).objective))
-        except Infeasible:
+        except GPError:
             points.append((ratio, None))
     return points
 
@@ -368,9 +472,9 @@ def main(argv=None):
         print(f"wrote {args.write}")
     if args.plot:
         target = Path("doc/figures/rtank_tuning.png")
-        points = plot(tank, target)
+        points = plot(tank, target, design.technology)
         missing = [f"{r:.2f}" for r, value in points if value is None]
-        print(f"wrote {target}" + (f"; infeasible at f_max/f_min {', '.join(missing)}" if missing else ""))
+        print(f"wrote {target}" + (f"; no optimum at f_max/f_min {', '.join(missing)}" if missing else ""))
     return 0
 
 

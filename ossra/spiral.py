@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# spiral.py    square-spiral pi-model on met5 with a met4 underpass
+# spiral.py    square-spiral pi-model on a metal stack
 # ----------------------------------------------------------------------
 
 import math
@@ -74,12 +74,12 @@ def length_um(n, d_avg):
 
 
 def skin_depth_m(frequency_hz, technology=SKY130):
-    return math.sqrt(2.0 / (2 * math.pi * frequency_hz * MU_0 * technology.met5_conductivity))
+    return math.sqrt(2.0 / (2 * math.pi * frequency_hz * MU_0 * technology.stack.conductivity))
 
 
 def skin_factor(frequency_hz, technology=SKY130):
     """AC over DC resistance of eq. 3: t / (delta (1 - exp(-t / delta)))."""
-    thickness = technology.met5_thickness_um * 1e-6
+    thickness = technology.stack.thickness_um * 1e-6
     delta = skin_depth_m(frequency_hz, technology)
     return thickness / (delta * (1.0 - math.exp(-thickness / delta)))
 
@@ -102,11 +102,11 @@ def substrate_constants(frequency_hz, technology=SKY130):
 
 
 def oxide_capacitance_per_um2(technology=SKY130):
-    return EPSILON_0 * technology.met5_oxide_k / (technology.met5_height_um * 1e-6) * 1e-12
+    return EPSILON_0 * technology.stack.oxide_k / (technology.stack.height_um * 1e-6) * 1e-12
 
 
 def underpass_capacitance_per_um2(technology=SKY130):
-    return EPSILON_0 * technology.underpass_oxide_k / (technology.underpass_gap_um * 1e-6) * 1e-12
+    return EPSILON_0 * technology.stack.underpass_oxide_k / (technology.stack.underpass_gap_um * 1e-6) * 1e-12
 
 
 # ---------------------------------------------------------------- pi-model elements
@@ -117,7 +117,7 @@ def elements(n, w, s, d_out, d_avg, frequency_hz, technology=SKY130):
     check_turns(n)
     check_micrometres(w=w, s=s, d_out=d_out, d_avg=d_avg)
     length = length_um(n, d_avg)
-    sheet_ac = technology.met5_sheet_ohm * skin_factor(frequency_hz, technology)
+    sheet_ac = technology.stack.sheet_ohm * skin_factor(frequency_hz, technology)
     k6, k7 = substrate_constants(frequency_hz, technology)
     return {
         "Ls":  1e-9 * BETA * d_out ** EXPONENT_D_OUT * w ** EXPONENT_W * d_avg ** EXPONENT_D_AVG

@@ -41,13 +41,15 @@ class Setting:
     kick: float = 0.01
     common_mode: float | None = None
     top_ic: float | None = None
+    mid_ic: float | None = None
     gate_ic: float | None = None
     stop: float = 100e-9
     step: float = STEP
     enable_at: float | None = None
     supply_step: float = 0.0
     step_at: float | None = None
-    save: list = field(default_factory=lambda: ["tank", "out", "isup", "top", "vddpin", "gate", "iref", "en"])
+    save: list = field(default_factory=lambda: ["tank", "out", "isup", "top", "vddpin", "gate", "bias", "en"])
+    vectors: dict = field(default_factory=dict)
 
 
 def bench_main(main, errors=()):
@@ -120,6 +122,8 @@ def deck(setting, header, netlist):
         ic += [f"v(xdut.tp)={setting.common_mode + setting.kick / 2:.6f}", f"v(xdut.tn)={setting.common_mode - setting.kick / 2:.6f}"]
     if setting.top_ic is not None:
         ic.append(f"v(xdut.top)={setting.top_ic:.6f}")
+    if setting.mid_ic is not None:
+        ic.append(f"v(xdut.xtail.mid)={setting.mid_ic:.6f}")
     if setting.gate_ic is not None:
         ic.append(f"v(xdut.xtail.gate)={setting.gate_ic:.6f}")
     if ic:
@@ -147,7 +151,8 @@ VECTORS = {
     "top": "v(xdut.top)",
     "vddpin": "v(vdd)",
     "gate": "v(xdut.xtail.gate)",
-    "iref": "v(iref)",
+    "bias": "v(xdut.xtail.bias)",
+    "mid": "v(xdut.xtail.mid)",
     "en": "v(en)",
     "vctrl": "v(vctrl)",
     "outp": "v(outp)",
@@ -157,8 +162,9 @@ VECTORS = {
 
 
 def control(setting, names):
-    saves = " ".join(sorted({node for name in names for node in re.findall(r"[vi]\([^)]*\)|@[\w.]+\[\w+\]", VECTORS[name])}))
-    lets = [f"let w_{name} = {VECTORS[name]}" for name in names]
+    vectors = VECTORS | setting.vectors
+    saves = " ".join(sorted({node for name in names for node in re.findall(r"[vi]\([^)]*\)|@[\w.]+\[\w+\]", vectors[name])}))
+    lets = [f"let w_{name} = {vectors[name]}" for name in names]
     return [
         ".control",
         "set num_threads=1",
@@ -171,6 +177,51 @@ def control(setting, names):
         ".endc",
         ".end",
     ]
+
+
+# ---------------------------------------------------------------- tail devices
+
+class NetlistError(RunError):
+    pass
+
+
+TAIL_STACK = {"tail": ("mid", "vdd"), "cascode": ("top", "mid")}
+
+
+def tail_devices(text):
+    """Instance names in vco_tail of the first Mtail (vdd to mid) and the first cascode (mid to top).
+
+    Schematic and extraction name the devices differently, so they are found by the nets on their diffusions,
+    in either order, since the merged extraction writes a symmetric device's diffusions alphabetically.
+    """
+    found = re.search(r"^\.subckt\s+vco_tail\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise NetlistError("the netlist has no subcircuit vco_tail")
+    names = {}
+    for line in found.group(0).splitlines()[1:-1]:
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].lower().startswith("x") or fields[5] != "sky130_fd_pr__pfet_01v8":
+            continue
+        for role, (drain, source) in TAIL_STACK.items():
+            if role not in names and {fields[1], fields[3]} == {drain, source}:
+                names[role] = fields[0].lower()
+    missing = [role for role in TAIL_STACK if role not in names]
+    if missing:
+        raise NetlistError(f"vco_tail has no {' or '.join(missing)} device between {', '.join('/'.join(TAIL_STACK[role]) for role in missing)}")
+    return names
+
+
+def saturation_vectors(netlist):
+    """ngspice vectors of V_dsat for the tail and its cascode, as the device models give it."""
+    names = tail_devices(Path(netlist).read_text())
+    return {f"vdsat_{role}": f"@m.xdut.xtail.{name}.msky130_fd_pr__pfet_01v8[vdsat]" for role, name in names.items()}
+
+
+def saturation_margins(waves, inside):
+    """Least V_SD less V_dsat over the window, Mtail's and the cascode's, in mV."""
+    tail = waves["vddpin"] - waves["mid"] - np.abs(waves["vdsat_tail"])
+    cascode = waves["mid"] - waves["top"] - np.abs(waves["vdsat_cascode"])
+    return {"tail_margin_mv": np.min(tail[inside]) * 1e3, "cascode_margin_mv": np.min(cascode[inside]) * 1e3}
 
 
 # ---------------------------------------------------------------- run
@@ -338,52 +389,75 @@ def settled_start(folder, header, netlist, preset=None, point=None, **conditions
     if point is None:
         point = operating_point(folder / "op", Setting(**conditions), header, netlist)
     if preset is None:
-        preset = preset_runs(folder, header, netlist, point["op_tp"], **conditions)
-    return {"common_mode": point["op_tp"], "top_ic": preset["top"], "gate_ic": point["op_gate"] - preset["kick"]}
+        preset = preset_runs(folder, header, netlist, point, **conditions)
+    return {"common_mode": point["op_tp"], "top_ic": preset["top"], "mid_ic": preset["mid"],
+            "gate_ic": point["op_gate"] - preset["kick"]}
 
 
 def find_preset(folder, header, netlist, **conditions):
     """top's mean under oscillation and the tail gate's kick, for runs of other conditions to share."""
     point = operating_point(folder / "op", Setting(**conditions), header, netlist)
-    return preset_runs(folder, header, netlist, point["op_tp"], **conditions)
+    return preset_runs(folder, header, netlist, point, **conditions)
 
 
-def preset_runs(folder, header, netlist, common_mode, **conditions):
-    """Two short runs from the operating point: top's mean under oscillation, then the tail gate's kick."""
+def preset_runs(folder, header, netlist, point, **conditions):
+    """Two short runs from the operating point: the means of top and the cascode's source under oscillation,
+    then the tail gate's kick."""
     # Started from rest, top falls as the swing builds and pulls the filtered tail gate with it, and the gate
     # then needs microseconds to return through the 1 MHz filter. So a first short run finds the mean of top
     # under oscillation, and a second, started there, finds what is left of the gate's kick. The measured run
     # starts from both. A large differential start is no way out, because it puts a DC current through the
-    # coil at the operating point.
-    preset = Setting(stop=PRESET_STOP, common_mode=common_mode, save=["tank", "top"], **conditions)
+    # coil at the operating point. The kick is taken against the gate's operating point, not against the
+    # reference gate, because the cascode gates' own kick reaches the reference gate through the bias resistor
+    # and leaves it a few millivolts off for the first tens of nanoseconds.
+    common_mode = point["op_tp"]
+    preset = Setting(stop=PRESET_STOP, common_mode=common_mode, save=["tank", "top", "mid"], **conditions)
     waves, _ = transient(folder / "preset_top", preset, header, netlist)
     first, last = whole_cycles(waves, PRESET_STOP / 2, minimum=10)
     top = cycle_mean(waves.time, waves["top"], first, last)
+    mid = cycle_mean(waves.time, waves["mid"], first, last)
 
-    preset = Setting(stop=PRESET_STOP, common_mode=common_mode, top_ic=top, save=["tank", "gate", "iref"], **conditions)
+    preset = Setting(stop=PRESET_STOP, common_mode=common_mode, top_ic=top, mid_ic=mid, save=["tank", "gate", "bias"],
+                     **conditions)
     waves, _ = transient(folder / "preset_gate", preset, header, netlist)
     first, last = whole_cycles(waves, PRESET_STOP / 2, minimum=10)
-    kick = cycle_mean(waves.time, waves["gate"] - waves["iref"], first, last)
+    kick = cycle_mean(waves.time, waves["gate"], first, last) - point["op_gate"]
     print(f"{folder.name}: started from top {top:.6f} V and the tail gate {-kick * 1e3:+.3f} mV off its operating point")
-    return {"top": top, "kick": kick}
+    return {"top": top, "mid": mid, "kick": kick}
 
 
-def steady_state(folder, header, netlist, save=("tank", "out", "outp", "outn", "isup", "top", "vddpin", "gate", "iref"),
-                 window=WINDOW, stop=100e-9, preset=None, point=None, **conditions):
-    """A settled whole-circuit run: frequency, swing, current and the tail's state over whole cycles."""
+def corrected_start(tried):
+    """The gate's next start from the (start, error in the window) pairs tried so far."""
+    (last_start, last_error) = tried[-1]
+    if len(tried) > 1:
+        (before_start, before_error) = tried[-2]
+        if last_error != before_error:
+            return last_start - last_error * (last_start - before_start) / (last_error - before_error)
+    return last_start - last_error
+
+
+def steady_state(folder, header, netlist, save=("tank", "out", "outp", "outn", "isup", "top", "vddpin", "gate", "bias"),
+                 window=WINDOW, stop=100e-9, preset=None, point=None, tolerance=GATE_LIMIT / 2, attempts=2, **conditions):
+    """A settled whole-circuit run: frequency, swing, current and the tail's state over whole cycles.
+
+    Where the gate is off its reference by more than tolerance in the window, the run is repeated with the gate's
+    start moved, at most attempts runs in all: first by the error left, then along the line through the last two.
+    """
     start = settled_start(folder, header, netlist, preset=preset, point=point, **conditions)
 
     # measured run
-    # Where the gate is still off by more than half the limit, the run is repeated once with the preset
-    # corrected by the error it left, because the kick at the slow corners spreads over the slower start.
-    for attempt in range(2):
-        setting = Setting(stop=stop, save=list(dict.fromkeys(["tank", "gate", "iref", *save])), **start, **conditions)
+    vectors = saturation_vectors(netlist) if "mid" in save else {}
+    tried = []
+    for attempt in range(attempts):
+        setting = Setting(stop=stop, save=list(dict.fromkeys(["tank", "gate", "bias", *save, *vectors])), vectors=vectors,
+                          **start, **conditions)
         waves, vdd = transient(folder / f"steady{attempt or ''}", setting, header, netlist)
         first, last = whole_cycles(waves, window)
-        error = cycle_mean(waves.time, waves["gate"] - waves["iref"], first, last)
-        if abs(error) <= GATE_LIMIT / 2 or attempt == 1:
+        error = cycle_mean(waves.time, waves["gate"] - waves["bias"], first, last)
+        tried.append((start["gate_ic"], error))
+        if abs(error) <= tolerance or attempt == attempts - 1:
             break
-        start["gate_ic"] -= error
+        start["gate_ic"] = corrected_start(tried)
         print(f"{folder.name}: tail gate {error * 1e3:+.3f} mV off in the window, preset moved to {start['gate_ic']:.6f} V")
 
     inside = (waves.time >= first) & (waves.time <= last)
@@ -396,6 +470,8 @@ def steady_state(folder, header, netlist, save=("tank", "out", "outp", "outn", "
         figures["idd_ma"] = cycle_mean(waves.time, waves["isup"], first, last) * 1e3
     if "top" in setting.save:
         figures["tail_vsd_mv"] = np.min(waves["vddpin"][inside] - waves["top"][inside]) * 1e3
+    if "mid" in setting.save:
+        figures |= saturation_margins(waves, inside)
     figures["tail_gate_error_mv"] = abs(error) * 1e3
     if "vctrl" in setting.save:
         figures["vctrl_ripple_mv"] = 0.5 * np.ptp(waves["vctrl"][inside]) * 1e3

@@ -126,9 +126,9 @@ def test_missing_or_garbled_block_run_fails(name):
 
 def test_coil_elements_of_the_generated_coil():
     values = model.coil_elements((Path(model.ROOT) / "circuit/coil.sp").read_text())
-    assert values["l1"] == pytest.approx(6.0039e-9)
-    assert values["coxp"] == pytest.approx(135.783e-15)
-    assert values["rsip"] == pytest.approx(485.6)
+    assert values["l1"] == pytest.approx(6.0063e-9)
+    assert values["coxp"] == pytest.approx(143.742e-15)
+    assert values["rsip"] == pytest.approx(612.7)
 
 
 def test_netlist_without_a_coil_fails():
@@ -156,3 +156,96 @@ def test_spice_numbers(text, value):
 def test_spice_number_garbled_fails():
     with pytest.raises(model.ModelError):
         model.spice_number("16ff")
+
+
+# ---------------------------------------------------------------- pushing through the tail
+
+TAIL_LOG = CASES / "tail_run_tt_log.txt"
+STAND_IN = CASES / "tail_stand_in.spice"
+
+
+def test_core_sink_takes_the_drive_reference():
+    loads = {"top": 8e-15}
+    assert "isink iref 0 0.0001" in model.block_lines("core", model.Drive(1.0, 2.44e9, 1.8), loads)
+    assert "isink iref 0 9e-05" in model.block_lines("core", model.Drive(1.0, 2.44e9, 1.8, reference=90e-6), loads)
+
+
+def test_tail_pushing_of_worked_case():
+    # 60 uA/V against -120 MHz/mA (-1.2e11 Hz/A): -7.2 MHz/V
+    assert model.tail_pushing(60e-6, -1.2e11) == pytest.approx(-7.2e6, rel=1e-9)
+    assert model.tail_pushing(-60e-6, -1.2e11) == pytest.approx(7.2e6, rel=1e-9)
+
+
+def test_frequency_per_current_of_two_points_in_both_orders():
+    # 2456.9 MHz at 1.15 mA and 2426.4 MHz at 1.40 mA: -30.5 MHz over 0.25 mA, -122 MHz/mA
+    low, high = (1.15e-3, 2456.9e6), (1.40e-3, 2426.4e6)
+    assert model.slope([low, high]) == pytest.approx(-1.22e11, rel=1e-9)
+    assert model.slope([high, low]) == pytest.approx(-1.22e11, rel=1e-9)
+
+
+@pytest.mark.parametrize("pairs", [
+    [(1.71, 1e-3)],
+    [(1.71, 1e-3), (1.8, 1.1e-3), (1.89, 1.2e-3)],
+    [(1.71, 1e-3), (1.71, 1.1e-3)],
+    [(1.71, 1e-3), (1.89, math.nan)],
+])
+def test_slope_of_unusable_points_fails(pairs):
+    with pytest.raises(model.ModelError):
+        model.slope(pairs)
+
+
+def test_tail_log_is_read():
+    pairs = model.read_tail_log(TAIL_LOG, model.TAIL_SUPPLIES)
+    assert pairs == [(1.71, pytest.approx(1.271436048548e-3, rel=1e-12)), (1.89, pytest.approx(1.282045178659e-3, rel=1e-12))]
+    # 10.609130 uA over 0.18 V
+    assert model.slope(pairs) == pytest.approx(58.9396e-6, rel=1e-5)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("tail_current_1 = 1.282045178659e-03\n", ""),
+    ("tail_current_0 = 1.271436048548e-03", "tail_current_0 = garbled"),
+    ("tail_current_0 = 1.271436048548e-03", "tail_current_0 = -1.271436048548e-03"),
+    ("tail_current_0 = 1.271436048548e-03", "tail_current_0 = nan"),
+    ("tail_supply_1 = 1.890000000000e+00", "tail_supply_1 = 1.800000000000e+00"),
+    ("run_done = 1\n", ""),
+    ("tail_supply_0", "tail_supply_2"),
+])
+def test_garbled_tail_log_fails(tmp_path, old, new):
+    text = TAIL_LOG.read_text()
+    assert old in text
+    path = tmp_path / "run.log"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(model.ModelError):
+        model.read_tail_log(path, model.TAIL_SUPPLIES)
+
+
+def test_missing_tail_log_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_tail_log(tmp_path / "run.log", model.TAIL_SUPPLIES)
+
+
+@pytest.fixture
+def header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("")
+    return path
+
+
+@pytest.mark.parametrize("supplies", [(1.71, 1.89), (1.89, 1.71)])
+def test_stand_in_tail_gives_its_output_conductance_in_both_orders(tmp_path, header, supplies):
+    # 1 / 20 kOhm, less 0.2 ohm of supply source against it
+    value = model.tail_current_per_volt(tmp_path / "tail", header, STAND_IN, 1.2, supplies=supplies)
+    assert value == pytest.approx(50e-6, rel=1e-4)
+
+
+def test_stand_in_tail_mirrors_the_reference(tmp_path, header):
+    model.tail_current_per_volt(tmp_path / "tail", header, STAND_IN, 1.2, reference=90e-6)
+    (supply, current), _ = model.read_tail_log(tmp_path / "tail/run.log", model.TAIL_SUPPLIES)
+    # 13 x 90 uA, and 0.51 V less the source's 0.26 mV drop across 20 kOhm
+    assert supply == 1.71
+    assert current == pytest.approx(13 * 90e-6 + (1.71 - 0.2 * 1.29e-3 - 1.2) / 20e3, rel=1e-5)
+
+
+def test_tail_run_without_its_netlist_fails(tmp_path, header):
+    with pytest.raises(model.ModelError):
+        model.tail_current_per_volt(tmp_path / "tail", header, tmp_path / "cells.spice", 1.2)

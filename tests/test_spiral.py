@@ -5,6 +5,7 @@
 import pytest
 
 from ossra import spiral
+from ossra.technology import SKY130
 
 # Table 1 of "Optimization of Inductor Circuits via Geometric Programming": n, d_out, w, s, L (nH)
 TABLE_1 = {
@@ -59,3 +60,35 @@ def test_series_resistance_counts_squares():
     parts = coil.elements(2.442e9)
     squares = 4 * 2 * coil.d_avg / 10
     assert parts["Rs"] == pytest.approx(0.029 * spiral.skin_factor(2.442e9) * squares, rel=1e-9)
+
+
+# ---------------------------------------------------------------- met4 under met5
+
+def test_skin_factor_of_the_stack():
+    # 2.105 um of met4 and met5 at 55.76 S a square: 2.649e7 S/m, delta 1.979 um, eq. 3 factor 1.624
+    stack = SKY130.with_stack("met4_met5")
+    assert spiral.skin_depth_m(2.442e9, stack) == pytest.approx(1.979e-6, rel=0.002)
+    assert spiral.skin_factor(2.442e9, stack) == pytest.approx(1.624, rel=0.002)
+
+
+def test_series_resistance_of_the_stack_at_dc():
+    # n 2, w 10 um, d_avg 178 um: 142.4 squares of 29 and 47 mohm/sq in parallel, 2.554 ohm
+    stack = SKY130.with_stack("met4_met5")
+    coil = spiral.Spiral(n=2, w=10, s=2, d_out=200)
+    resistance = coil.elements(2.442e9, stack)["Rs"] / spiral.skin_factor(2.442e9, stack)
+    assert resistance == pytest.approx(2.554, rel=0.002)
+
+
+def test_stack_capacitance_to_substrate_and_underpass():
+    # Cox over met4's 4.0211 um against met5's 5.3711 um; underpass on met3, 0.39 um of k 4.1
+    coil = spiral.Spiral(n=2, w=10, s=2, d_out=200)
+    alone = coil.elements(2.442e9, SKY130)
+    stacked = coil.elements(2.442e9, SKY130.with_stack("met4_met5"))
+    assert stacked["Cox"] / alone["Cox"] == pytest.approx(5.3711 / 4.0211, rel=1e-6)
+    assert stacked["Cs"] / alone["Cs"] == pytest.approx((4.1 / 0.39) / (4.0 / 0.505), rel=1e-6)
+
+
+def test_stack_minimums_are_the_larger_metal_rules():
+    stack = SKY130.with_stack("met4_met5").stack
+    assert stack.width_min_um == 1.6 and stack.spacing_min_um == 1.6
+    assert stack.height_um == 4.0211 and stack.thickness_um == pytest.approx(2.105)

@@ -111,3 +111,48 @@ def test_short_row_fails(tmp_path):
 def test_missing_wave_file_fails(tmp_path):
     with pytest.raises(whole.RunError):
         whole.read_columns(tmp_path / "waves.txt", 2)
+
+
+# ---------------------------------------------------------------- tail devices and saturation
+
+SCHEMATIC_TAIL = """.subckt vco_tail vdd vss iref top
+xmref    bias bias vdd vdd  sky130_fd_pr__pfet_01v8 w=320 l=1
+xmtail01 mid  gate vdd vdd  sky130_fd_pr__pfet_01v8 w=320 l=1
+xmcas01  top  iref mid mid  sky130_fd_pr__pfet_01v8 w=320 l=0.5
+.ends vco_tail
+"""
+
+
+def test_tail_devices_of_the_schematic():
+    assert whole.tail_devices(SCHEMATIC_TAIL) == {"tail": "xmtail01", "cascode": "xmcas01"}
+
+
+def test_tail_devices_with_diffusions_in_either_order():
+    merged = SCHEMATIC_TAIL.replace("xmtail01 mid  gate vdd vdd", "xmerged2 vdd gate mid vdd").replace(
+        "xmcas01  top  iref mid mid", "xmerged1 mid iref top mid")
+    assert whole.tail_devices(merged) == {"tail": "xmerged2", "cascode": "xmerged1"}
+
+
+@pytest.mark.parametrize("text", [SCHEMATIC_TAIL.replace("xmcas01  top", "xmcas01  tn"), "* no tail here\n"])
+def test_tail_without_its_stack_fails(text):
+    with pytest.raises(whole.NetlistError):
+        whole.tail_devices(text)
+
+
+def test_saturation_margins_take_each_device_at_its_worst():
+    time = np.linspace(0, 1e-9, 101)
+    ripple = 0.05 * np.sin(2 * np.pi * 4.884e9 * time)
+    waves = whole.Waves(time, {"vddpin": np.full_like(time, 1.8), "mid": 1.6 + ripple, "top": 1.3 + 2 * ripple,
+                               "vdsat_tail": np.full_like(time, -0.1), "vdsat_cascode": np.full_like(time, 0.08)})
+    margins = whole.saturation_margins(waves, time >= 0)
+    # Mtail: 0.2 V less 0.05 of ripple less 0.1; cascode: 0.3 V less 0.05 less 0.08
+    assert margins["tail_margin_mv"] == pytest.approx(50, abs=0.5)
+    assert margins["cascode_margin_mv"] == pytest.approx(170, abs=0.5)
+
+
+def test_gate_start_moves_by_the_error_then_along_the_secant():
+    assert whole.corrected_start([(0.51, 2e-3)]) == pytest.approx(0.508)
+    # error = 0.5 (start - 0.5104): two tries put the next start on the zero
+    tried = [(0.512, 0.5 * (0.512 - 0.5104)), (0.511, 0.5 * (0.511 - 0.5104))]
+    assert whole.corrected_start(tried) == pytest.approx(0.5104)
+    assert whole.corrected_start(tried[::-1]) == pytest.approx(0.5104)

@@ -9,9 +9,10 @@ A digital band-select calibration, `ossra_cal`, brings the band up on its own. I
 ```
  vdd ──┬──────────────────────────────────────────────────────┐
        │ vco_tail                                              │
- iref ─┴─ Mref ── R (high_po) ──┬── gate of Mtail (13 units)   │
-  (bench sink, 100 uA)     C (MIM) to vdd                      │
-                                 Mtail drain = top             │
+       Mref ─ bias ─ R (high_po) ──┬── gate of Mtail (13 units)│
+        │                     C (MIM) to vdd                   │
+ iref ─ R (high_po): cascode gates, 120 mV under bias          │
+  (100 uA sunk outside)   Mtail ── mid ── cascode (13) = top   │
                                     │                          │
                   vco_pair     PMOS pair (n-well on top)   vco_buffer
               tp ───────────────────┼────────────── tn ──────► outp, outn
@@ -103,7 +104,7 @@ The top subcircuit `ossra_vco` in `circuit/ossra_vco.sp` has these ports, in thi
 | hold       | input           | 0 or vdd               | high ties vctrl to 0.62 of vdd through vco_hold; low releases it |
 | b0, b1, b2 | input           | 0 or vdd               | band code, b2 the most significant; a set bit lowers frequency  |
 | vctrl      | input           | 0.3 to 1.5 V           | varactor gates; frequency falls as vctrl rises; 9.9 pF to vss   |
-| iref       | current output  | 100 uA, sunk outside   | reference current drawn out of the IP; flows also in standby    |
+| iref       | current output  | 100 uA, sunk outside   | reference current drawn out of the IP; flows also in standby; the pin sits about 1.2 V under vdd (1.08 V of Mref and 120 mV of the cascode bias, tail bench at tt) and is the cascode gates |
 | outp, outn | output          | 0 to vdd               | buffered differential output                                    |
 
 ## 5 Tools

@@ -11,9 +11,10 @@ Ossra is an LC voltage-controlled oscillator for the 2400 to 2483.5 MHz ISM band
 ```
  vdd ──┬──────────────────────────────────────────────────────┐
        │ vco_tail                                              │
- iref ─┴─ Mref ── R (high_po) ──┬── gate of Mtail (13 units)   │
-  (sunk outside, 100 uA)   C (MIM) to vdd                      │
-                                 Mtail drain = top             │
+       Mref ─ bias ─ R (high_po) ──┬── gate of Mtail (13 units)│
+        │                     C (MIM) to vdd                   │
+ iref ─ R (high_po): cascode gates, 120 mV under bias          │
+  (100 uA sunk outside)   Mtail ── mid ── cascode (13) = top   │
                                     │                          │
                   vco_pair     PMOS pair (n-well on top)   vco_buffer
               tp ───────────────────┼────────────── tn ──────► outp, outn
@@ -54,7 +55,7 @@ The top subcircuit `ossra_vco` in `circuit/ossra_vco.sp` has the ports below, in
 | hold       | input          | 0 or vdd             | high ties vctrl to 0.62 of vdd through vco_hold; low releases it; the PLL's charge pump must be off while it is high |
 | b0, b1, b2 | input          | 0 or vdd             | band code, b2 the most significant; a set bit lowers frequency |
 | vctrl      | input          | 0.3 to 1.5 V         | varactor gates; frequency falls as vctrl rises; 9.9 pF to vss; vco_hold's tap sits on it |
-| iref       | current output | 100 uA, sunk outside | reference current drawn out of the IP; flows also in standby   |
+| iref       | current output | 100 uA, sunk outside | reference current drawn out of the IP; flows also in standby; the pin sits about 1.2 V under vdd (tail bench at tt) and is the cascode gates, so the sink needs its compliance there |
 | outp, outn | output         | 0 to vdd             | buffered differential output                                   |
 
 ## 3 Operating conditions

@@ -107,3 +107,27 @@ The cal bench first allowed both codes only where their distances from the chann
 ## 26 Band settling judged past the hold release
 
 The transistor calibration first judged each band change's settling up to the next change or the end of the run. For 2420 MHz the last change's interval ran past the fall of hold, where vctrl steps 21 mV and the tank moves 1.5 MHz, so that change read as never settled, the run stopped with an error and its final code went unprinted. Each change is now judged up to the next change or the release of hold, whichever comes first, and a change that does not settle fails its channel without stopping the others. Both channels then ended on the cal bench's codes (`make cal-transistors`).
+
+## 27 Cascoded reference with no operating point of its own
+
+The first cascoded tail stacked a reference cascode under Mref, with Mref's gate on the cascode's drain and the cascode gates below a bias resistor, so that Mref and Mtail would see the same V_SD. Fed by the bench's ideal sink, that branch has no clamp on its lowest node, and ngspice's first operating point put the reference gate near -14 V and Mtail at 52 mA (tail deck at tt, ss_cold and ff_cold, top held 0.35 V under vdd). A second operating point from there found the right one, which no bench can rely on. Mref stays a diode and the bias resistor hangs under it, so the diode clamps the branch. Mtail then runs at about 200 mV of V_SD against Mref's 1.1 V, which lowers the mirror's ratio by a few percent but not its supply rejection, because both V_SD are fixed under vdd.
+
+## 28 Pushing read from a gate still settling
+
+With the cascode, `signoff sim` of pushing at ss_cold first read 17.8 MHz/V, from 2441.62, 2443.21 and 2442.47 MHz at 1.71, 1.80 and 1.89 V, while tt and ff_cold read 1.9 and 1.3 MHz/V. The two lower supplies left the tail gate 0.27 and 0.21 mV off in the window, which moves the tail current by about 0.4% and the frequency by about 0.6 MHz. At ss_cold the tail is in triode at the operating point, the start overshoots, and the cascode gates' kick reaches the reference gate through the bias resistor, so the preset's kick, taken against the reference gate while that gate was itself a few millivolts off, was wrong. The kick is now taken against the gate's operating point, the cascode's source gets its preset too, and a run whose gate is still off is repeated along the line through the last two tries. The pushing bench settles the gate to 0.05 mV in up to four runs. ss_cold then reads 0.57 MHz/V (2442.50, 2442.55 and 2442.54 MHz), and the step bench at ss_cold 3.5 MHz/V where it had read 11.6.
+
+## 29 Tail filter corner under its row at ss_hot
+
+The cascode lets Mtail's drain follow its gate, so Mtail's overlap and the gate's wiring to `mid` (253 fF) load the gate by Miller action, where they sat on a held node before. Drawn with the old 21.4 um filter resistor, the corner read 0.778 MHz at ss_hot against the row's 0.8 MHz (`signoff run signoff/vco_tail.toml`), and the schematic alone 0.806 MHz. The four MIMs' own plate-to-plate parasitic (317 fF) sets a floor that no finger arrangement removes. The resistor was shortened to 20 um: 0.822 MHz at ss_hot and SIGNOFF PASS.
+
+## 30 Sizer's plot without an optimum at one point
+
+With met4 and met5 offered, the sizer's tuning-range sweep for the R_tank plot stopped at f_max/f_min = 1.30, where scipy's line search ended without an optimum for the stack, and `make coil` failed after writing the coil. Such a point is now left out of the curve and named in the command's output, while the design point itself must still solve.
+
+## 31 Saturation reader blind to the merged tail
+
+The osc bench finds Mtail and the cascode by the nets on their diffusions. The merged extraction writes a symmetric device's diffusions in alphabetical order (`mid iref top` for the cascode), so the first reader, which took the first net as the drain, found no cascode there while the schematic passed. The reader now takes the two diffusion nets in either order, with a test on both forms.
+
+## 32 Coil fault no longer caught on the stack
+
+The planted coil fault wrote met4 for met5. On the met4 and met5 stack the same slip turns only one of the two parallel layers into met4, which raises the loss by about a third, and `phase_noise` still held at every corner (-111.4 dBc/Hz at worst, `signoff run signoff/ossra.toml`). Leaving the met5 resistors out instead raised the loss 2.6 times, and the model then did not settle at ss_cold and ss_hot, because the core's conductance barely exceeds the loss there, so the row was unmeasured rather than failed. The fault is now a slip of the length: each half of the coil's resistance written over the whole spiral, which doubles the loss and reads -106.2 dBc/Hz at ss_hot (`signoff sim` of noise at every corner on a patched copy).

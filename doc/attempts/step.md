@@ -18,6 +18,14 @@ Ten more units (79 pF of MIM) and a 3.5 um filter resistor, for a corner of 0.88
 
 The other lever is the tank's conversion of current into frequency through the swing. With 13 units (1.3 mA) the swing is smaller and the static pushing falls at every corner (10.3 at tt, 8.4 at ss_cold, 8.4 at ss_hot, 14.9 at ff_cold and 10.8 MHz/V at ff_hot, against 10.2, 18.5, 11.0, 15.3 and 12.4 with 15 units). The step figure falls less, to 32.7 MHz/V at tt (peak 98.1 MHz/V) and 35.2 MHz/V at ss_cold (peak 117 MHz/V), because the gate's error is unchanged (-0.36 mV at tt, -0.30 mV at ss_cold). The 13-unit tail was kept for the margin that it gives the pushing row, and the stretch row stays missed.
 
-## Result
+## Result before the cascode
 
 On the extracted core with the 13-unit tail and the 6.00 nH coil (`signoff run signoff/ossra.toml`), the change reads 41.0 (tt), 45.8 (ss_cold), 19.4 (ss_hot), 57.8 (ff_cold) and 35.7 MHz/V (ff_hot). The stretch row is met at ss_hot alone. The gate path can be closed only with about 80 pF more on the gate, an area near the whole core's, and the early peak does not follow the gate at all.
+
+## Attempt 4: cascoded tail
+
+The cascode of the pushing attempts holds Mtail's drain a fixed V_SD under vdd, so a step reaches neither the tail gate through Mtail's overlap nor `top` through its drain. On the schematic tail with the met5 coil the change reads 3.4 MHz/V at tt (peak 48 MHz/V), 3.5 MHz/V at ss_cold (peak 57 MHz/V, with the gate preset of failure note 28) and 6.4 MHz/V at ff_cold (peak 75 MHz/V). The tail gate now moves 0.06 to 0.2 mV in the window, against 0.6 mV before. On the extracted core with the stack coil (`signoff run signoff/ossra.toml`) it reads 6.2 (tt), 9.2 (ss_cold), 5.6 (ss_hot), 8.8 (ff_cold) and 5.6 MHz/V (ff_hot), with peaks of 40 to 84 MHz/V. The stretch row is met at every corner.
+
+## Attempt 5: capacitor from top to vss
+
+A 45 x 45 um MIM (about 4 pF) from `top` to vss was tried against what still enters `top` in the first 20 ns, on the schematic cascoded tail. At ff_cold the change fell from 6.4 to 5.2 MHz/V and the peak from 75 to 52 MHz/V, but at ss_hot the change rose from 3.1 to 6.4 MHz/V and the peak from 34 to 41 MHz/V, while the phase-noise estimate at ss_hot stayed at -113.4 dBc/Hz. It helps one corner and hurts another, and the row holds without it, so it was not kept.
