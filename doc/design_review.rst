@@ -32,7 +32,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - serious
      - Accepted for start-up only. Wide pair near threshold (nfet L 0.5 um for its lower threshold), tail current 1.26 mA (13 units), and at least 150 mV of tail V_SD over the cycle while oscillating.
      - osc ``tail_vsd_mv`` row at every corner; operating point below
-     - least tail V_SD while oscillating 372 mV (ss_cold); at the ss_cold operating point the tail has 20 mV (section 2)
+     - least tail stack V_SD while oscillating 370 mV (ss_cold), Mtail 97 mV and the cascode 116 mV over V_dsat there; at the ss_cold operating point the tail has 23 mV (section 2)
    * - 3
      - Bank bottom plates float, rectify at the troughs, and hold a history-dependent off state.
      - serious
@@ -50,7 +50,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - serious
      - The model solves Im Y = 0 with the whole pi-network, each block's first-harmonic conductance and capacitance from its own run, and the top level's routing loads. The swing is the balance of the core's conductance against the tank's loss, and the drive carries the tank's third harmonic (section 5).
      - model bench ``model_agreement`` at tt; ``tests/test_model.py`` (lossless and lossy tanks in closed form)
-     - largest error 0.085% over the eight codes at tt (code 6); code 4 within 0.14% of osc at every corner (case 28)
+     - largest error 0.079% over the eight codes at tt (codes 5 and 6); code 4 within 0.14% of osc at every corner (case 28)
    * - 6
      - vctrl has no AC ground, so the varactors' 2f0 charge puts about 0.4 V of ripple on it.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - -117 dBc/Hz cannot hold at ss_hot.
      - moderate
      - Targets of -120 dBc/Hz at typical and -115 at ss_hot. The stretch row is printed.
-     - noise bench, ``phase_noise`` and its stretch row; planted fault ``coil_metal_layer``
+     - noise bench, ``phase_noise`` and its stretch row; planted fault ``coil_half_length``
      - estimate -115.8 dBc/Hz at tt and -112.4 at ss_hot, so both targets are missed and the stretch row is met only at ss_cold and ff_cold; the limit of -110 holds at every corner (section 5)
    * - 13
      - The coil's Rs followed neither the res corners nor temperature.
@@ -128,7 +128,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - moderate
      - Covered by the tail V_SD row of finding 2.
      - osc, pushing
-     - tank swing 1.13 V (ss_cold) and 1.28 V (ff_cold), tail V_SD at least 372 mV; pushing at most 17.8 MHz/V (ss_cold)
+     - tank swing 1.18 V (ss_cold) and 1.30 V (ff_cold), tail stack V_SD at least 370 mV; pushing at most 4.4 MHz/V (ss_hot) with the cascoded tail
    * - 19
      - Tail filter settling falls inside the measurement window at ss_cold and corrupts pushing and frequency.
      - serious
@@ -227,6 +227,8 @@ The device table below comes from a run of the same deck by hand, outside signof
 
 The pair's gm is 3.59 mS (nfet) and 3.91 mS (pfet) a side, so (gm_n + gm_p)/2 is about 2.4 times the coil's loss of 636 ohm at ss_cold, under the plan's factor of 2.5 once the bank's loss at code 4 is added. The core still starts in 8.35 ns. With the tail's current in oscillation (1.26 mA) the pair's own bench reads 5.0 times the coil's loss (``pair_start_margin``). Once the swing builds, top falls and the tail keeps at least 372 mV of V_SD over the cycle.
 
+The device table was made before the tail got its cascode and was not rerun. With the cascode the osc bench reads at the same point top 1.687 V, the tank's common mode 0.737 V, the tail stack's V_SD 23 mV and 0.592 mA, so the stack is still in triode at DC and saturates once the swing builds (Mtail 97 mV and the cascode 116 mV over V_dsat while oscillating). The core starts in 7.87 ns.
+
 3 Layout and run time
 =====================
 
@@ -252,11 +254,11 @@ The four core blocks are drawn by the scripts in ``layout/`` from the kit's devi
      - each unit mirrored about the tank's axis, rows in the bit order 2 1 2 0 2 1 2
      - ``bank_q_on``, at least 21.0
    * - vco_tail
-     - 10136 um2
-     - Mref's fingers at the centre of the Mtail array, five dummy fingers at each end
-     - ``tail_filter``, 0.82 to 1.15 MHz
+     - 15178 um2
+     - Mref's fingers at the centre of the Mtail array, five dummy fingers at each end; the cascode in a second array in its own n-well on mid, four dummies at each end
+     - ``tail_filter``, 0.82 to 1.12 MHz
 
-The core takes 0.026 mm2 against the plan's 0.04 mm2. The coil, a lumped model, would take 0.072 mm2 (268.5 um outer size).
+The core takes 0.031 mm2 against the plan's 0.04 mm2, of which the cascoded tail takes 15178 um2 (10136 um2 before the cascode). The coil, a lumped model, would take 0.058 mm2 (241 um outer size).
 
 Each block was timed on its own in the whole circuit with a 100 ns steady osc run at tt (the osc bench's measured deck, run alone in ngspice on an idle machine), with the other blocks as schematics. The first column uses Magic's netlist as written, with one device a finger, for all four blocks together.
 
@@ -293,7 +295,7 @@ The merged netlists and Magic's give the same frequency in that run (2439.584 MH
 4 Corner crossings
 ==================
 
-The crossings ran once outside CI with ``make crossings``, which calls ``signoff sim sweeps/crossings.toml varactor bank tail coil pair osc bands --corner CROSSING`` for each crossing, first with ``--schematic`` and then on the extracted core, and ``signoff sim signoff/ossra.toml msb --corner ss_hot --samples 10`` for the mismatch samples. The crossings are ss at -40 C and 1.71 V with res and cap low (A), ff at 105 C and 1.71 V with res and cap high (B), and ff at 105 C and 1.71 V with typical passives (C). Code 4 runs at 0.9 V. The schematic runs use the coil sized for the extracted core, so their frequencies lie about 7% above the extraction's.
+The crossings ran once outside CI with ``make crossings``, which calls ``signoff sim sweeps/crossings.toml varactor bank tail coil pair osc bands --corner CROSSING`` for each crossing, first with ``--schematic`` and then on the extracted core, and ``signoff sim signoff/ossra.toml msb --corner ss_hot --samples 10`` for the mismatch samples. The crossings are ss at -40 C and 1.71 V with res and cap low (A), ff at 105 C and 1.71 V with res and cap high (B), and ff at 105 C and 1.71 V with typical passives (C). Code 4 runs at 0.9 V. The schematic runs use the coil sized for the extracted core, so their frequencies lie about 7% above the extraction's. The tail stack's V_SD is the osc bench's.
 
 .. list-table::
    :header-rows: 1
@@ -306,54 +308,61 @@ The crossings ran once outside CI with ``make crossings``, which calls ``signoff
      - C, schematic
      - C, extracted
    * - osc frequency, code 4 (MHz)
-     - 2652.6
-     - 2464.9
-     - 2556.3
-     - 2379.9
-     - 2585.6
-     - 2409.8
+     - 2661.7
+     - 2473.9
+     - 2567.5
+     - 2394.5
+     - 2593.3
+     - 2419.1
    * - bands lowest, highest (MHz)
-     - 2486.6, 2850.0
-     - 2336.1, 2609.4
-     - 2333.6, 2854.3
-     - 2197.7, 2604.3
-     - 2389.7, 2840.3
-     - 2252.2, 2599.8
+     - 2496.7, 2858.2
+     - 2345.9, 2616.8
+     - 2352.6, 2860.8
+     - 2220.1, 2615.2
+     - 2401.6, 2845.0
+     - 2265.7, 2606.9
    * - bands least overlap (MHz)
-     - 44.1
-     - 39.5
-     - 44.1
-     - 40.7
-     - 52.8
-     - 48.0
+     - 44.2
+     - 39.8
+     - 43.8
+     - 40.6
+     - 52.4
+     - 47.7
    * - start-up (ns)
      - 4.8
      - 6.4
-     - 2.1
-     - 2.8
+     - 1.9
+     - 2.6
      - 1.9
      - 2.5
    * - buffer swing (mV), duty (%)
-     - 1839, 51.4
-     - 1837, 51.2
-     - 1741, 50.3
-     - 1738, 50.0
-     - 1747, 50.4
-     - 1744, 50.2
-   * - tail V_SD (mV), worst gate error (mV)
-     - 331, 0.44
-     - 340, 0.51
-     - 602, 0.09
-     - 596, 0.26
-     - 606, 0.18
-     - 609, 0.15
+     - 1841, 51.4
+     - 1839, 51.3
+     - 1746, 50.4
+     - 1743, 50.2
+     - 1750, 50.4
+     - 1748, 50.3
+   * - tail stack V_SD (mV), worst gate error (mV)
+     - 325, 0.27
+     - 335, 0.29
+     - 610, 0.03
+     - 610, 0.04
+     - 607, 0.05
+     - 614, 0.05
+   * - V_SD less V_dsat, Mtail and cascode (mV)
+     - 66, 102
+     - 67, 112
+     - 127, 271
+     - 128, 270
+     - 112, 284
+     - 112, 290
    * - tail filter corner (MHz)
-     - 1.200
-     - 1.162
-     - 0.840
+     - 1.169
+     - 1.133
+     - 0.843
      - 0.813
-     - 0.973
-     - 0.940
+     - 0.966
+     - 0.931
    * - varactor range (fF)
      - 76.0
      - 75.9
@@ -369,35 +378,35 @@ The crossings ran once outside CI with ``make crossings``, which calls ``signoff
      - 24.0, 290
      - 23.5, 342
    * - coil Q, self-resonance (GHz)
-     - 8.03, 8.95
-     - 8.03, 8.95
-     - 4.11, 8.94
-     - 4.11, 8.94
-     - 4.70, 8.94
-     - 4.70, 8.94
+     - 8.75, 9.27
+     - 8.75, 9.27
+     - 4.73, 9.27
+     - 4.73, 9.27
+     - 5.36, 9.27
+     - 5.36, 9.27
    * - pair against coil loss
-     - 6.55
-     - 6.55
-     - 2.33
-     - 2.34
-     - 2.64
-     - 2.65
+     - 7.05
+     - 7.05
+     - 2.63
+     - 2.63
+     - 2.96
+     - 2.96
 
-On the extracted core every row holds at the three crossings. ``function_typical``, a row of the typical corner alone, is printed as missed at B (2379.9 MHz), where it does not apply. On the schematic, ``band_low`` misses at A (2486.6 MHz against at most 2400) because the coil is sized for the drawn wiring; the extracted core is the one signed off. The pair's ratio against the coil's loss falls to 2.33 at B, under the 2.5 that its row holds at ss_cold, and the whole circuit still starts in 2.8 ns there. The mismatch samples at ss_hot keep codes 3 and 4 overlapping by 47.2 to 47.9 MHz on the schematic and 42.1 to 42.7 MHz on the extracted core.
+On the extracted core every row holds at the three crossings, the cascoded tail's saturation rows included (67 mV over V_dsat for Mtail at A, the least). ``function_typical``, a row of the typical corner alone, is printed as missed at B (2394.5 MHz), where it does not apply. On the schematic, ``band_low`` misses at A (2496.7 MHz) and at C (2401.6 MHz) against at most 2400, because the coil is sized for the drawn wiring; the extracted core is the one signed off. The pair's ratio against the coil's loss falls to 2.63 at B, and the whole circuit still starts in 2.6 ns there. The mismatch samples at ss_hot keep codes 3 and 4 overlapping by 46.5 to 47.4 MHz on the schematic and 41.9 to 42.5 MHz on the extracted core. These figures come from ``make crossings`` on the cascoded tail and the met4 and met5 coil. The varactor and bank rows are those of the blocks, which did not change.
 
 5 Model and phase-noise estimate
 ================================
 
 The model (``ossra/model.py``) puts the pair with the tail, the varactor, the bank and the buffer across one ideal sinusoidal drive of the tank's swing, each through its own sense sources, and takes each block's first-harmonic conductance and capacitance from its current over eight whole cycles. The common mode floats on 1 pF, so the blocks set it together. The drive also carries a third harmonic, set in each round from the blocks' own current at 3f and the coil and routing at 3f, because at the largest swing it lowers the frequency by a few tenths of a percent (case 28). The coil's series resistance comes from a DC run of the kit's met5 resistor at the corner, and its other elements from the generated pi-model. The frequency is the zero of Im Y across tp and tn, and the swing is where the core's conductance cancels the tank's loss. Both are iterated with fresh block runs until the frequency moves under 0.015% and the swing under 0.2%, in four to eleven rounds. Failure notes 19, 20 and 22 record the three earlier versions, which were 1.2% and 0.17% off at tt and 0.55% off at ff_cold.
 
-The model bench agrees with the whole extracted circuit within 0.085% over the eight codes at tt (``signoff sim signoff/ossra.toml model --corner tt``), and at the band's two ends (code 7 at 1.5 V, code 0 at 0.3 V) the model lies within 0.07% of the bands bench at tt. The noise bench estimates -115.8 dBc/Hz at tt and -112.4 dBc/Hz at ss_hot at 1 MHz offset. The plan's targets of -120 and -115 dBc/Hz are missed by 4.2 and 2.6 dB, although the specification's limit of -110 holds at every corner. The core's noise factor at bias is 4.0 to 11.2, because at the operating point both pairs conduct fully, and the estimate counts their noise over the whole cycle. The pair's four devices make nearly all of it. The planted fault ``coil_metal_layer`` writes the coil's resistance on met4. When it was added, before the model carried the third harmonic, it moved the estimate to -107.0 dBc/Hz at ss_hot and -110.5 at ff_hot, so ``phase_noise`` failed at both.
+The model bench agrees with the whole extracted circuit within 0.079% over the eight codes at tt (``signoff sim signoff/ossra.toml model --corner tt``). The noise bench estimates -116.3 dBc/Hz at tt and -113.4 dBc/Hz at ss_hot at 1 MHz offset, with the cascoded tail and the met4 and met5 coil. The plan's targets of -120 and -115 dBc/Hz are missed by 3.7 and 1.6 dB, although the specification's limit of -110 holds at every corner. The core's noise factor at bias is 4.2 to 11.8, because at the operating point both pairs conduct fully, and the estimate counts their noise over the whole cycle. The pair's four devices make nearly all of it. The planted fault ``coil_half_length`` writes each half of the coil's series resistance over the whole spiral, so the loss doubles, and it moves the estimate to -106.2 dBc/Hz at ss_hot, where ``phase_noise`` fails. It replaced a fault that wrote met4 for met5, which the met4 and met5 stack no longer shows (failure note 32).
 
 In ``.ci/run`` on a clean clone the model bench took 101 s at tt and the noise bench 15 to 22 s a corner, with every bench running side by side on 8 cores.
 
 6 Review of the extracted core and of the calibration
 =====================================================
 
-A run of the extracted core in a clean clone and a reading of the calibration and stretch plan added cases 28 to 39. Cases 33 and 39 bear on the stretch rows for pushing and phase noise, and they are left to that work, so no result is given for them here. The results below come from ``signoff sim signoff/ossra.toml BENCH --corner CORNER`` at each of the five corners, one bench and corner at a time, on the extracted core with the buffer, the coil and vco_hold as schematics, unless the row names another run.
+A run of the extracted core in a clean clone and a reading of the calibration and stretch plan added cases 28 to 39. Cases 33 and 39 bear on the stretch rows for pushing and phase noise, and their results come from the cascoded tail and the met4 and met5 coil, in ``signoff run signoff/ossra.toml``. The results below come from ``signoff sim signoff/ossra.toml BENCH --corner CORNER`` at each of the five corners, one bench and corner at a time, on the extracted core with the buffer, the coil and vco_hold as schematics, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -414,7 +423,7 @@ A run of the extracted core in a clean clone and a reading of the calibration an
      - moderate
      - The cause was the tank's third harmonic (70 mV on a 1332 mV fundamental at ff_cold), which lowers the frequency by its reactive energy and raises the fundamental for the same clipping. The model's drive now carries a third harmonic found from the blocks' own 3f current (failure note 22).
      - cal prints the model's code 4 at 0.9 V, osc the transistors'
-     - within 0.14% at every corner, worst +0.139% at ff_cold (2456.4 against 2453.0 MHz); model bench at tt within 0.085% over the eight codes
+     - within 0.14% at every corner, worst +0.140% at ff_cold (2466.5 against 2463.0 MHz); model bench at tt within 0.079% over the eight codes
    * - 29
      - signoff reads "met on the schematic" for every whole-circuit row, because the buffer, the coil and vco_hold are not drawn, while the README's source column read "extracted".
      - moderate
@@ -442,9 +451,9 @@ A run of the extracted core in a clean clone and a reading of the calibration an
    * - 33
      - A null of df/dI_tail is out of reach, so more tail current for phase noise repeats the 18-unit tail's pushing.
      - serious
-     - Belongs to the stretch-row work (a cascode on Mtail's drain), which is not built in this release.
-     - pushing and step
-     - not yet run
+     - A cascode of 13 pfets of 320/0.5 um between Mtail's drain and top, n-well on its own source, gates 120 mV under Mref's gate through a res_high_po in the reference branch, so Mtail's V_SD is fixed under vdd. The noise bench prints dI_tail/dvdd from the tail alone, df/dI_tail from the model at 90 and 110 uA, and their product. Each device's V_SD less its V_dsat is printed by osc with rows of 25 mV. The tail was not raised for phase noise (doc/attempts/phase_noise.md).
+     - pushing, step and noise at every corner; rows ``tail_saturation`` and ``cascode_saturation``
+     - pushing 2.5 to 4.4 MHz/V, step 5.7 to 9.4 MHz/V; tail alone 2.2 to 3.3 uA/V (59 to 70 before), product -0.17 to -0.57 MHz/V; least margins 78 mV (Mtail, ff_cold) and 116 mV (cascode, ss_cold)
    * - 34
      - Full model solves at three control voltages for eight codes over five corners would break CI's CPU budget.
      - serious
@@ -478,6 +487,6 @@ A run of the extracted core in a clean clone and a reading of the calibration an
    * - 39
      - Stacking met4 under met5 lowers the coil's loss by about 25%, not 38%, worth about 0.5 dB.
      - moderate
-     - Belongs to the stretch-row work, where the stack is one of the sizer's levers.
-     - sizer and noise bench
-     - not yet run
+     - The sizer offers met5 alone and met4 joined under met5, each with its own metal and oxide figures, and keeps the one with the higher R_tank. It chose the stack (640 against 563 ohm, sizer model), refitted at 0.80 pF a side.
+     - sizer tests; noise bench
+     - Q 6.38 at tt (5.73 before); -113.4 dBc/Hz at ss_hot against -112.4, a gain of about 1 dB with the cascode; the stretch row stays missed at ss_hot and ff_hot

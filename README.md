@@ -1,6 +1,6 @@
 # Ossra
 
-Ossra is a 2.4 GHz LC VCO hard IP on SKY130 for an industrial wireless sensor-node chip. It covers the 2400 to 2483.5 MHz ISM band with a 3-bit band code and a 0.3 to 1.5 V control voltage, runs from a 1.71 to 1.89 V supply that it shares with logic, and is built from the kit's devices and simulated in ngspice. The core is a complementary cross-coupled pair with inversion-mode nfet varactors, a binary MIM band bank and a long-channel PMOS tail mirror with a 1 MHz gate filter. A differential inverter buffer drives the divider input. The tank coil is sized by the project's own geometric-programming sizer from the square-spiral model of *Optimization of Inductor Circuits via Geometric Programming* and enters the circuit as a lumped pi-model.
+Ossra is a 2.4 GHz LC VCO hard IP on SKY130 for an industrial wireless sensor-node chip. It covers the 2400 to 2483.5 MHz ISM band with a 3-bit band code and a 0.3 to 1.5 V control voltage, runs from a 1.71 to 1.89 V supply that it shares with logic, and is built from the kit's devices and simulated in ngspice. The core is a complementary cross-coupled pair with inversion-mode nfet varactors, a binary MIM band bank and a long-channel PMOS tail mirror with a cascode on its drain and a 1 MHz gate filter. The cascode holds the mirror's V_SD fixed under the shared supply, so neither a static supply change nor a supply step reaches the tail current. A differential inverter buffer drives the divider input. The tank coil is sized by the project's own geometric-programming sizer from the square-spiral model of *Optimization of Inductor Circuits via Geometric Programming* and enters the circuit as a lumped pi-model. The sizer chose the spiral on met4 joined under met5 over met5 alone, for its higher R_tank.
 
 A digital band-select calibration, `ossra_cal`, brings the band up on its own. It is synthesisable SystemVerilog, routed through the kit's stock OpenROAD flow, and runs from the PLL's reference clock and divider output. While it searches, `vco_hold` ties vctrl to 0.62 of vdd through a resistor divider, and the logic counts the divider's edges against the reference in windows of 128 and then 512 reference periods, so that it keeps the code nearest the channel. At 32 MHz a calibration takes at most 59.4 us.
 
@@ -34,20 +34,20 @@ The figures below come from `signoff run signoff/ossra.toml` at the five corners
 
 | Row                                   | Limit                    | Result                           | Bench and corner            | Source    |
 |---------------------------------------|--------------------------|----------------------------------|-----------------------------|-----------|
-| Frequency, code 4, 0.9 V              | 2400 to 2483.5 MHz at tt | 2439.6 MHz                       | osc, tt                     | extracted |
-| Frequency, code 4, 0.9 V, all corners | 2200 to 2700 MHz         | 2387.9 to 2453.0 MHz             | osc, ss_hot and ff_cold     | extracted |
-| Lowest frequency, all codes           | at most 2400 MHz         | 2321.2 MHz                       | bands, ff_cold              | extracted |
-| Highest frequency, all codes          | at least 2483.5 MHz      | 2584.1 MHz                       | bands, ff_hot               | extracted |
-| Overlap of adjacent codes             | at least 1 MHz           | 30.0 MHz                         | bands, ss_cold              | extracted |
-| Overlap of codes 3 and 4, mismatch    | at least 1 MHz           | 45.9 MHz, worst of 10 samples    | msb, tt                     | extracted |
-| Start-up to 90% of the swing          | at most 1000 ns          | 8.35 ns                          | osc, ss_cold                | extracted |
-| Buffer output, peak differential      | at least 400 mV          | 1740 mV                          | osc, ss_hot                 | extracted |
-| Pushing, code 4, 0.9 V                | at most 20 MHz/V         | 17.8 MHz/V                       | pushing, ss_cold            | extracted |
-| Pushing, stretch                      | at most 8 MHz/V          | 17.8 MHz/V, missed               | pushing, ss_cold            | extracted |
-| Supply current                        | at most 7 mA at tt       | 1.93 mA                          | osc, tt                     | extracted |
-| Phase noise at 1 MHz, estimate        | at most -110 dBc/Hz      | -112.4 dBc/Hz                    | noise, ss_hot               | model     |
-| Phase noise, stretch                  | at most -117 dBc/Hz      | -112.4 dBc/Hz, missed            | noise, ss_hot               | model     |
-| Model against transistors, 8 codes    | within 0.5% at tt        | 0.085%                           | model, tt                   | model     |
+| Frequency, code 4, 0.9 V              | 2400 to 2483.5 MHz at tt | 2447.2 MHz                       | osc, tt                     | extracted |
+| Frequency, code 4, 0.9 V, all corners | 2200 to 2700 MHz         | 2405.7 to 2463.0 MHz             | osc, ss_hot and ff_cold     | extracted |
+| Lowest frequency, all codes           | at most 2400 MHz         | 2332.2 MHz                       | bands, ff_cold              | extracted |
+| Highest frequency, all codes          | at least 2483.5 MHz      | 2592.4 MHz                       | bands, ff_hot               | extracted |
+| Overlap of adjacent codes             | at least 1 MHz           | 28.7 MHz                         | bands, ss_cold              | extracted |
+| Overlap of codes 3 and 4, mismatch    | at least 1 MHz           | 45.2 MHz, worst of 10 samples    | msb, tt                     | extracted |
+| Start-up to 90% of the swing          | at most 1000 ns          | 7.87 ns                          | osc, ss_cold                | extracted |
+| Buffer output, peak differential      | at least 400 mV          | 1749 mV                          | osc, ss_hot                 | extracted |
+| Pushing, code 4, 0.9 V                | at most 20 MHz/V         | 4.4 MHz/V                        | pushing, ss_hot             | extracted |
+| Pushing, stretch                      | at most 8 MHz/V          | 4.4 MHz/V, met                   | pushing, ss_hot             | extracted |
+| Supply current                        | at most 7 mA at tt       | 1.90 mA                          | osc, tt                     | extracted |
+| Phase noise at 1 MHz, estimate        | at most -110 dBc/Hz      | -113.4 dBc/Hz                    | noise, ss_hot               | model     |
+| Phase noise, stretch                  | at most -117 dBc/Hz      | -113.4 dBc/Hz, missed            | noise, ss_hot               | model     |
+| Model against transistors, 8 codes    | within 0.5% at tt        | 0.079%                           | model, tt                   | model     |
 | Calibration, 2400 to 2483 MHz         | no wrong code            | 0 failures at every corner       | cal, every corner           | model, RTL |
 | Calibration logic, directed cases     | no failure               | 0 failures, 399 checks           | logic                       | RTL       |
 | Calibration logic, outputs from reset | no x or z                | 0                                | logic                       | RTL       |
@@ -59,31 +59,33 @@ The project's own rows are met at every corner, on the same runs:
 
 | Row                                          | Limit               | Worst                      |
 |----------------------------------------------|---------------------|----------------------------|
-| Tail V_SD while oscillating                  | at least 150 mV     | 372 mV, ss_cold            |
-| Tail gate against Mref's, measured windows   | at most 1 mV        | 0.59 mV, step at ss_cold   |
+| Tail stack V_SD while oscillating            | at least 150 mV     | 370 mV, ss_cold            |
+| Mtail's V_SD over its V_dsat, over the cycle | at least 25 mV      | 78 mV, ff_cold             |
+| Cascode's V_SD over its V_dsat, over the cycle | at least 25 mV    | 116 mV, ss_cold            |
+| Tail gate against Mref's, measured windows   | at most 1 mV        | 0.30 mV, bands at ss_cold  |
 | Tail filter corner, tail alone               | 0.8 to 1.25 MHz     | 0.82 MHz, ss_hot           |
 | Varactor range, varactor alone               | at least 67 fF      | 75.9 fF, ss_cold           |
 | 2f0 ripple on vctrl                          | at most 10 mV       | 2.7 mV, ff_cold            |
 | Bank off-plate bias, on plate, on-state Q    | -300 mV, 100 mV, 15 | 337 mV, 34.8 mV, 21.0      |
-| Coil self-resonance                          | at least 7.33 GHz   | 8.94 GHz                   |
-| Buffer outputs, low and high level           | under 10%, over 90% of vdd | -0.4% and 101.4%, ff_hot and ss_hot |
+| Coil self-resonance                          | at least 7.33 GHz   | 9.27 GHz                   |
+| Buffer outputs, low and high level           | under 10%, over 90% of vdd | -0.5% and 101.7%, ff_hot and ss_hot |
 | Buffer duty cycle                            | 40 to 60%           | 49.5%, ff_cold             |
 | Buffer outputs settled after enable          | at most 1000 ns     | 15 ns, ss_hot              |
 | Buffer alone, swing and duty cycle           | 400 mV, 40 to 60%   | 1584 mV and 46.3%, ss_cold    |
 | Pair's conductance against the coil's, ss_cold | at least 2.5      | 5.0                        |
-| Supply step, 20 to 60 ns after (stretch)     | at most 20 MHz/V    | 57.8 MHz/V, ff_cold, missed |
-| Calibration margin, least reach left         | at least 5 MHz      | 11.9 MHz, ff_cold          |
-| Calibration time at 32 MHz                   | at most 60 us       | 59.41 us, ss_cold          |
+| Supply step, 20 to 60 ns after (stretch)     | at most 20 MHz/V    | 9.4 MHz/V, ss_cold, met    |
+| Calibration margin, least reach left         | at least 5 MHz      | 11.9 MHz, ss_cold          |
+| Calibration time at 32 MHz                   | at most 60 us       | 59.38 us                   |
 | Hold settled within 5 mV, plan's loop filter | at most 13 us       | 12.58 us, ss_hot           |
 | Hold level                                   | 61.5 to 62.5% of vdd | 61.94 to 62.07%           |
 | Hold divider current                         | at most 200 uA      | 198.8 uA, ff_cold          |
 | vctrl leakage with hold low                  | at most 1 nA        | 0.36 nA, ff_hot            |
 
-The buffer draws 19 to 28 uA with en low, and the whole IP 216 to 320 uA, most of it Mref's 100 uA and the set band bits' bias resistors (osc, standby operating point). Each drawn block's configuration (`signoff/vco_pair.toml`, `vco_varactor.toml`, `vco_bank.toml`, `vco_tail.toml`) ends SIGNOFF PASS with zero DRC errors, an LVS match and its row at every corner. The core takes 0.026 mm2, and ossra_cal 690 cells in 6545 um2 of sky130_fd_sc_hd (flow). Outside CI, `make cal-transistors` ran ossra_cal through ngspice's d_cosim on the extracted core at tt for 2420 and 2457 MHz with scaled clocks, and both ended on the cal bench's codes, with band changes settled within 9.1 ns (datasheet section 5.7). `doc/design_review.rst` has the review's cases, the layout and its run time, and the corner crossings.
+The buffer draws 19 to 28 uA with en low, and the whole IP 216 to 320 uA, most of it Mref's 100 uA and the set band bits' bias resistors (osc, standby operating point). Each drawn block's configuration (`signoff/vco_pair.toml`, `vco_varactor.toml`, `vco_bank.toml`, `vco_tail.toml`) ends SIGNOFF PASS with zero DRC errors, an LVS match and its row at every corner. The core takes 0.031 mm2, and ossra_cal 690 cells in 6545 um2 of sky130_fd_sc_hd (flow). Outside CI, `make cal-transistors` ran ossra_cal through ngspice's d_cosim on the extracted core at tt for 2420 and 2457 MHz with scaled clocks, and both ended on the cal bench's codes, with band changes settled within 9.1 ns (datasheet section 5.7). That run was made before the tail's cascode and the met4 and met5 coil and was not repeated. `doc/design_review.rst` has the review's cases, the layout and its run time, and the corner crossings.
 
 ## 3 Running it
 
-Two commands do the whole set-up on a fresh machine of the project's kind (ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the path). The first draws and extracts the four core blocks, then runs the main job, the whole circuit at the typical corner, and prints its frequency, swing, supply current and start-up time. The second runs the tests. It draws the core blocks, extracts them with Magic through `signoff extract`, merges each device's fingers and checks that tp, tn and the tail gate keep Magic's capacitance within 1 fF. It then regenerates the coil and compares it with the committed one, runs pytest, and runs `signoff run` on each configuration in `signoff/`, printing each bench's wall time.
+Two commands do the whole set-up on a fresh machine of the project's kind (ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the path). The first draws and extracts the four core blocks, then runs the main job, the whole circuit at the typical corner, and prints its frequency, swing, supply current and start-up time. The second runs the tests. It draws the core blocks, extracts them with Magic through `signoff extract`, merges each device's fingers and checks that tp, tn, the tail gate, the reference gate and the cascode's source keep Magic's capacitance within 1 fF. It then regenerates the coil and compares it with the committed one, runs pytest, and runs `signoff run` on each configuration in `signoff/`, printing each bench's wall time.
 
 ```
 make osc
@@ -125,7 +127,7 @@ The project needs these tools.
 | Yosys, OpenROAD | ossra_cal through the kit's stock flow under `$FLOW_HOME`            |
 | make, patch   | the two commands above, and the planted faults                         |
 
-Only SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on the pending list `signoff/pending`, which holds every missed row with its figure and every part not built yet. Every row of the specification is built and met but the two stretch rows for pushing and phase noise, which signoff reports without gating, and the list is empty.
+Only SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed is on the pending list `signoff/pending`, which holds every missed row with its figure and every part not built yet. Every row of the specification is built and met but the stretch row for phase noise, missed at ss_hot and ff_hot with -113.4 dBc/Hz at best, which signoff reports without gating, and the list is empty.
 
 ## 6 Files
 

@@ -24,8 +24,12 @@ On the extracted core with the 13-unit tail and the 6.00 nH coil (`signoff run s
 
 ## Attempt 4: cascoded tail
 
-The cascode of the pushing attempts holds Mtail's drain a fixed V_SD under vdd, so a step reaches neither the tail gate through Mtail's overlap nor `top` through its drain. On the schematic tail with the met5 coil the change reads 3.4 MHz/V at tt (peak 48 MHz/V), 3.5 MHz/V at ss_cold (peak 57 MHz/V, with the gate preset of failure note 28) and 6.4 MHz/V at ff_cold (peak 75 MHz/V). The tail gate now moves 0.06 to 0.2 mV in the window, against 0.6 mV before. On the extracted core with the stack coil (`signoff run signoff/ossra.toml`) it reads 6.2 (tt), 9.2 (ss_cold), 5.6 (ss_hot), 8.8 (ff_cold) and 5.6 MHz/V (ff_hot), with peaks of 40 to 84 MHz/V. The stretch row is met at every corner.
+The cascode of the pushing attempts holds Mtail's drain a fixed V_SD under vdd, so a step reaches neither the tail gate through Mtail's overlap nor `top` through its drain. On the schematic tail with the met5 coil the change reads 3.4 MHz/V at tt (peak 48 MHz/V), 3.5 MHz/V at ss_cold (peak 57 MHz/V, with the gate preset of failure note 28) and 6.4 MHz/V at ff_cold (peak 75 MHz/V). The tail gate now moves 0.06 to 0.2 mV in the window, against 0.6 mV before. On the extracted core with the stack coil refitted at 0.80 pF (`signoff run signoff/ossra.toml`) it reads 6.3 (tt), 9.4 (ss_cold), 5.7 (ss_hot), 8.9 (ff_cold) and 5.7 MHz/V (ff_hot), with peaks of 46 to 94 MHz/V. The stretch row is met at every corner.
 
 ## Attempt 5: capacitor from top to vss
 
 A 45 x 45 um MIM (about 4 pF) from `top` to vss was tried against what still enters `top` in the first 20 ns, on the schematic cascoded tail. At ff_cold the change fell from 6.4 to 5.2 MHz/V and the peak from 75 to 52 MHz/V, but at ss_hot the change rose from 3.1 to 6.4 MHz/V and the peak from 34 to 41 MHz/V, while the phase-noise estimate at ss_hot stayed at -113.4 dBc/Hz. It helps one corner and hurts another, and the row holds without it, so it was not kept.
+
+## Result
+
+The cascoded tail is kept. In the window from 20 to 60 ns the tail gate moves -0.08 to -0.20 mV against Mref's gate and the core's current -2.5 to +1.7 uA, so the tail's path is closed to about a tenth of what it was. What is left, and the peak of the first 20 ns, enter through the rest of the IP on the supply. No run here splits that path further. The plan's diagnostic with the tail on a quiet supply put the rest of the IP at +3.3 MHz/V at tt and +6.7 MHz/V at ff_cold before the cascode (the buffer's supply, the footer's drive and vco_hold's switches).
