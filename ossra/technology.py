@@ -98,12 +98,11 @@ class Technology:
 # The kit figures are rsh and the narrowing of an edge (dw = -tol/2 - mX_dw/2) of the kit's
 # sky130_fd_pr__res_generic_m4 and _m5 model cards with r+c/res_typical__cap_typical.spice, under
 # $PDK_ROOT/sky130A/libs.tech/ngspice. The coil netlist calls the kit resistors, so these set only
-# the figures stated in its header. KIT_M5_SHEET_OHM is 27.5 mohm/sq where the card's rm5 is
-# 28.5 mohm/sq, so the header's met5 Rs is 2.6% under the kit's at 27 C.
+# the figures stated in its header.
 
 KIT_M4_SHEET_OHM = 0.047
 KIT_M4_DW_UM     = 0.0125
-KIT_M5_SHEET_OHM = 0.0275
+KIT_M5_SHEET_OHM = 0.0285
 KIT_M5_DW_UM     = 0.045
 
 MET4 = Metal(

@@ -139,12 +139,12 @@ def test_netlist_names_the_chosen_stack():
 
 
 def test_kit_resistance_of_the_stack_by_hand():
-    # 1424 um times 1.624, over 9.91 um / 27.5 mohm/sq and 9.975 um / 47 mohm/sq in parallel: 4.040 ohm
+    # 1424 um times 1.624, over 9.91 um / 28.5 mohm/sq and 9.975 um / 47 mohm/sq in parallel: 4.130 ohm
     tank = sizer.read_tank(CASES / "tank_both_stacks.toml")
     coil = spiral.Spiral(n=2, w=10, s=2, d_out=200)
     design = sizer.Design(tank, SKY130.with_stack("met4_met5"), coil, {}, 1.0)
-    assert _kit_resistance(sizer.netlist_text(design)) == pytest.approx(4.040, rel=0.002)
-    assert design.model_figures()["Rs_ohm"] == pytest.approx(4.040, rel=0.002)
+    assert _kit_resistance(sizer.netlist_text(design)) == pytest.approx(4.130, rel=0.002)
+    assert design.model_figures()["Rs_ohm"] == pytest.approx(4.130, rel=0.002)
 
 
 # ---------------------------------------------------------------- input errors

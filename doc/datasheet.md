@@ -319,7 +319,7 @@ The coil is a square spiral on met4 and met5 joined by vias, sized by `python3 -
 | Series resistance at 2.442 GHz       | 9.2 ohm tt, 5.7 to 13.7 ohm over the corners  | schematic, coil bench      |
 | Q at 2.442 GHz                       | 6.37 tt, 4.73 ss_hot to 8.75 ff_cold          | schematic, coil bench      |
 | Self-resonance                       | 9.27 GHz (7.95 GHz in the sizer)              | schematic, coil bench      |
-| R_tank, differential                 | 640.3 ohm (sizer), 652.2 ohm (netlist at tt)  | model (sizer)              |
+| R_tank, differential                 | 640.3 ohm (sizer), 642.2 ohm (netlist at tt)  | model (sizer)              |
 | Capacitance, differential            | 66.7 fF (Cs 39.6 fF, Cox 143.7 fF a port)     | model (sizer)              |
 
 The sizer maximises the coil's R_tank at the carrier under the self-resonance bound and the tuning constraints of the inductor paper's section 7 (eqs. 17 and 19). The tank must reach from 2.27 to 2.66 GHz at tt, with the whole fixed capacitance of 0.80 pF a side and a tunable ratio of 2.8 from the bank and varactor runs. The plot shows the trade-off that it resolves: each point is the best R_tank for a required tuning range, and a wider range costs R_tank. The design sits at f_max/f_min = 1.17. At f_max/f_min = 1.30 the solver ends without an optimum for the stack, and that point is left out of the curve.

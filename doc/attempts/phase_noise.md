@@ -16,7 +16,7 @@ Two more Mtail and cascode units (about 1.45 mA) lift the swing at ss_hot from 7
 
 ## Attempt 3: met4 joined under met5
 
-The sizer now offers the coil on met5 alone or on met4 and met5 joined by vias, with each stack's metal and oxide figures, and the GP keeps the stack with the higher R_tank. It chose the stack: 640 ohm against 563 ohm on met5 alone (sizer model), a Q of 6.34 at the carrier and a self-resonance of 7.95 GHz. With the coil refitted to keep code 4 near 2442 MHz at tt (fixed load 0.80 pF a side, 6.006 nH), the extracted core reads -113.4 dBc/Hz at ss_hot. The coil was kept.
+The sizer now offers the coil on met5 alone or on met4 and met5 joined by vias, with each stack's metal and oxide figures, and the GP keeps the stack with the higher R_tank. It chose the stack: 640 ohm against 563 ohm on met5 alone (sizer model), a Q of 6.24 at the carrier in the netlist at tt and a self-resonance of 7.95 GHz. With the coil refitted to keep code 4 near 2442 MHz at tt (fixed load 0.80 pF a side, 6.006 nH), the extracted core reads -113.4 dBc/Hz at ss_hot. The coil was kept.
 
 ## Attempt 4: a third more current
 
