@@ -75,13 +75,15 @@ hold-level: setup extract
 
 # ---------------------------------------------------------------- calibration on transistors, outside CI
 
-# ossra_cal through d_cosim on the extracted core, two channels at tt, one ngspice thread each. The
-# final codes are judged against the cal bench's at tt, which is run first where its log is missing.
-CAL_TT := build/cal_tt/spec/cal/tt/logic/run.log
+# ossra_cal through d_cosim on the extracted core, two channels at tt or CHANNEL alone, one ngspice
+# thread each. The final codes are judged against the cal bench's at tt, which is run first where its
+# log is missing.
+CAL_TT  := build/cal_tt/spec/cal/tt/logic/run.log
+CHANNEL ?=
 
 cal-transistors: setup extract $(CAL_TT)
-	$(PYTHON) sweeps/cal_transistors.py --out build/cal_transistors --cal-log $(CAL_TT)
-	$(PYTHON) doc/figures/cal_transistors.py --run build/cal_transistors
+	$(PYTHON) sweeps/cal_transistors.py --out build/cal_transistors --cal-log $(CAL_TT) $(if $(CHANNEL),--channel $(CHANNEL))
+	$(PYTHON) doc/figures/cal_transistors.py --run build/cal_transistors $(if $(CHANNEL),--channel $(CHANNEL))
 
 $(CAL_TT):
 	$(SIGNOFF) sim signoff/ossra.toml cal --corner tt --out build/cal_tt

@@ -18,7 +18,8 @@ module cal_cosim #(
 
     logic clk_ref = 1'b0;
     logic clk_div;
-    logic rst_n   = 1'b0;
+    logic count_error;
+    logic rst_n;
     logic start   = 1'b0;
 
     ossra_cal dut (
@@ -28,11 +29,13 @@ module cal_cosim #(
         .start        (start),
         .manual       (1'b0),
         .band_in      (3'd0),
+        .wait_sel     (2'd0),
         .band         (band),
         .hold         (hold),
         .busy         (busy),
         .done         (done),
-        .out_of_range (out_of_range)
+        .out_of_range (out_of_range),
+        .count_error  (count_error)
     );
 
     // ---------------------------------------------------------------- divider
@@ -51,6 +54,9 @@ module cal_cosim #(
     always #(HALF_PERIOD) clk_ref = ~clk_ref;
 
     // ---------------------------------------------------------------- sequence
+    // rst_n falls from unknown, so that the flops' asynchronous resets see an edge
+    initial #1 rst_n = 1'b0;
+
     initial begin
         $display("cosim channel_hz %.1f clk_ref_hz %.3f", CHANNEL_HZ, CHANNEL_HZ / DIVIDE);
         repeat (4) @(posedge clk_ref);
@@ -78,6 +84,7 @@ module cal_cosim #(
                      $realtime / 1.0e3, band, dut.long_window, dut.count);
 
     always @(posedge done)
-        $display("cosim done_ns %.4f band %0d out_of_range %0d", $realtime / 1.0e3, band, out_of_range);
+        $display("cosim done_ns %.4f band %0d out_of_range %0d count_error %0d",
+                 $realtime / 1.0e3, band, out_of_range, count_error);
 
 endmodule

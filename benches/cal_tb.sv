@@ -14,9 +14,13 @@ module cal_tb;
     logic   ready = 0;
 
     // ---------------------------------------------------------------- device
-    logic       clk_ref = 0, clk_div = 0, rst_n = 0, start = 0;
+    logic       clk_ref = 0, clk_div = 0, start = 0;
+    logic       rst_n;
+
+    // rst_n falls from unknown, so that the flops' asynchronous resets see an edge
+    initial #1 rst_n = 0;
     logic [2:0] band;
-    logic       hold, busy, done, out_of_range;
+    logic       hold, busy, done, out_of_range, count_error;
 
     ossra_cal dut (
         .clk_ref      (clk_ref),
@@ -25,11 +29,13 @@ module cal_tb;
         .start        (start),
         .manual       (1'b0),
         .band_in      (3'd0),
+        .wait_sel     (2'd0),
         .band         (band),
         .hold         (hold),
         .busy         (busy),
         .done         (done),
-        .out_of_range (out_of_range)
+        .out_of_range (out_of_range),
+        .count_error  (count_error)
     );
 
     // ---------------------------------------------------------------- reference clock
@@ -137,8 +143,8 @@ module cal_tb;
                 rst_n = 1;
                 repeat (4) @(posedge clk_ref);
             end else
-                $display("channel %.3f code %0d out_of_range %0d time_ns %.3f",
-                         channel_hz / 1.0e6, band, out_of_range, ($realtime - started) / 1.0e3);
+                $display("channel %.3f code %0d out_of_range %0d count_error %0d time_ns %.3f",
+                         channel_hz / 1.0e6, band, out_of_range, count_error, ($realtime - started) / 1.0e3);
             channels++;
         end
 

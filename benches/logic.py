@@ -16,7 +16,8 @@ TESTBENCH = ROOT / "benches" / "logic_tb.sv"
 REQUIRED = ("failures", "reset_unknowns")
 TIME_LIMIT = 300        # s
 
-FIGURE = re.compile(r"([a-z_]+) = (-?\d+(?:\.\d+)?)")
+FIGURE = re.compile(r"([a-z][a-z_0-9]*) = (-?\d+(?:\.\d+)?)")
+NOTE = re.compile(r"# .*")
 FAILED = re.compile(r"failed: (\S+): (.+)")
 
 
@@ -37,6 +38,8 @@ def read_output(text):
             figures[name] = float(value)
         elif failure:
             failed.append(failure.groups())
+        elif NOTE.fullmatch(line):
+            continue
         else:
             raise LogicError(f"line {number} not understood: {line!r}")
 

@@ -232,7 +232,7 @@ The device table was made before the tail got its cascode and was not rerun. Wit
 3 Layout and run time
 =====================
 
-The four core blocks are drawn by the scripts in ``layout/`` from the kit's device generators. Each passes Magic's full rules and the kit's KLayout deck with no error and matches its schematic in netgen, in ``signoff run signoff/BLOCK.toml``. The areas below are signoff's ``CELL.area_um2``.
+The five core blocks are drawn by the scripts in ``layout/`` from the kit's device generators. Each passes Magic's full rules and the kit's KLayout deck with no error and matches its schematic in netgen, in ``signoff run signoff/BLOCK.toml``. The areas below are signoff's ``CELL.area_um2``.
 
 .. list-table::
    :header-rows: 1
@@ -257,8 +257,12 @@ The four core blocks are drawn by the scripts in ``layout/`` from the kit's devi
      - 15178 um2
      - Mref's fingers at the centre of the Mtail array, five dummy fingers at each end; the cascode in a second array in its own n-well on mid, four dummies at each end
      - ``tail_filter``, 0.82 to 1.12 MHz
+   * - vco_hold
+     - 1205 um2
+     - each switch stack drawn as one device, the middle node on its even strips; the two resistors side by side, their vctrl heads joined
+     - ``hold_leakage``, at most 0.36 nA (ff_hot)
 
-The core takes 0.031 mm2 against the plan's 0.04 mm2, of which the cascoded tail takes 15178 um2 (10136 um2 before the cascode). The coil, a lumped model, would take 0.058 mm2 (241 um outer size).
+The core takes 0.032 mm2 against the plan's 0.04 mm2, of which the cascoded tail takes 15178 um2 (10136 um2 before the cascode). The coil, a lumped model, would take 0.058 mm2 (241 um outer size).
 
 Each block was timed on its own in the whole circuit with a 100 ns steady osc run at tt (the osc bench's measured deck, run alone in ngspice on an idle machine), with the other blocks as schematics. The first column uses Magic's netlist as written, with one device a finger, for all four blocks together.
 
@@ -465,9 +469,9 @@ A run of the extracted core in a clean clone and a reading of the calibration an
    * - 35
      - A stopped clk_div hangs the count handshake and returns the previous window's count.
      - serious
-     - A clk_ref-domain time-out of two windows takes the count as zero and resets the clk_div side.
-     - logic bench, cases ``stopped_before``, ``stopped_short_window``, ``stopped_long_window``, ``after_stopped``
-     - the calibration ends with out_of_range, the next one is right; 0 failures in 399 checks
+     - A clk_ref-domain time-out of two windows takes the count as zero and resets the clk_div side. Since case 40 a stopped clk_div ends the calibration with count_error, and the reset was removed under case 42.
+     - logic bench, cases ``stopped_before``, ``stopped_short_window``, ``stopped_long_window``, ``stopped_at_last_count_end``, ``after_stopped``
+     - first the calibration ended with out_of_range, 0 failures in 399 checks; now it ends with count_error and the band on the last calibrated code, and the next one is right (0 failures)
    * - 36
      - The cal bench's reference is the model, which at ff_cold was off by more than the margin.
      - moderate
@@ -479,7 +483,7 @@ A run of the extracted core in a clean clone and a reading of the calibration an
      - moderate
      - Three short and two long windows, with the hold wait of 416 periods and a band wait of 16.
      - cal, row ``calibration_time``; logic bench
-     - 59.41 us at 32 MHz at worst (ss_cold); longest logic case 1899 periods, 59.34 us
+     - 59.41 us at 32 MHz at worst (ss_cold), longest logic case 1899 periods; with the split wait of case 44, 50.375 us and 1612 periods
    * - 38
      - A lumped 200 pF loop filter hides R1 and C1, and C1 behind 16 kOhm settles slowly.
      - moderate
@@ -492,3 +496,49 @@ A run of the extracted core in a clean clone and a reading of the calibration an
      - The sizer offers met5 alone and met4 joined under met5, each with its own metal and oxide figures, and keeps the one with the higher R_tank. It chose the stack (640 against 563 ohm, sizer model), refitted at 0.80 pF a side.
      - sizer tests; noise bench
      - Q 6.38 at tt (5.73 before); -113.4 dBc/Hz at ss_hot against -112.4, a gain of about 1 dB with the cascode; the stretch row stays missed at ss_hot and ff_hot
+
+7 Review of the calibration, hardened
+=====================================
+
+A run of the landed calibration on cases outside its benches added cases 40 to 42, and a reading of the plan for the hardened calibration added 43 and 44. The logic results come from ``python3 benches/logic.py`` (RTL, Icarus), which ``signoff run signoff/ossra.toml`` runs as its logic bench, and the others from that run at each of the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Result
+   * - 40
+     - A clk_div that stops for one short window in mid-search and runs again reads as a count of zero, and a channel at code 4 ends on code 2 or 3 with done high and no flag.
+     - serious
+     - A window that timed out, or that saw clk_div go missing, gives no count. The calibration ends at once with the new output ``count_error``, done high, hold low and the band on the last calibrated code. The cal bench counts a channel that ends with count_error as a failure.
+     - logic bench, cases ``gap_window_W_G_periods`` (clk_div stopped in each of the five windows for 5.05, 7.3, 32, 128 and 1124 periods, then running again) and the calibration after each
+     - 25 of 25 end with count_error, each next calibration is right; the planted ``logic_timeout_read_as_count`` fails the logic bench
+   * - 41
+     - The hold wait of 416 periods is 10.4 us at 40 MHz, under the 12.58 us that the plan's filter takes at ss_hot, and a hardened block cannot take another parameter.
+     - moderate
+     - ``wait_sel`` multiplies the wait before the long windows by 1, 2, 4 or 8. The datasheet (section 5.3) gives each setting's waits, its longest calibration and the largest filter time constant that it covers at 16, 32 and 40 MHz.
+     - logic bench, cases ``wait_sel_S`` and ``wait_sel_S_waits``, each wait counted in clk_ref periods from the edge that raised hold
+     - first long window 560, 832, 1664 and 3328 periods after hold; longest calibration 1612, 1882, 2714 and 4378 periods against the stated 1620, 1890, 2720 and 4390
+   * - 42
+     - The logic bench passed with >= for > in the nearer-code choice and with the crossing's reset removed.
+     - moderate
+     - An exact tie: with the bench's VCO 8 MHz down, codes 3 and 4 run at 2451 and 2413 MHz and a channel of 2432 MHz (N = 76) gives long counts of 516 and 508. No case could need the reset once the activity check was in: a window is only left unflagged when clk_div has run for a few edges before it, and those edges flush the enable's synchroniser. The ``restart_*`` cases show it, with clk_div left stopped mid-count and running again from 8 periods before the next window to 4 periods after it, in quarter periods. They passed with the reset and without it (a copy of the RTL without it, run once), and the reset was removed.
+     - logic bench, cases ``tie_3_4``, ``tie_3_4_keeps_c`` and ``restart_*``; the planted ``logic_tie_keeps_upper_code``
+     - band 3 at the tie; the planted slip fails the logic bench; 49 restarts end with count_error or the right code
+   * - 43
+     - A stop of 1 us inside a 4 us window gives a low count that the time-out never sees, and a channel at code 6 ends on code 4.
+     - serious
+     - A two-bit Gray count of clk_div edges, synchronised into clk_ref, must change within three reference edges while a window counts (a single toggling bit aliased, failure note 33). The two long counts must bracket the channel, the count at c at least M - 1 and at c + 1 at most M + 5, except beyond an end code. The datasheet states the longest gap that can go unseen, under 5 periods, and its effect on a count.
+     - logic bench, the gap cases of case 40, whose shortest gap is 5.05 periods, and ``div_fast_15``, ``div_slow_15`` and the random phases for a running divider
+     - every gap of 5.05 periods or more is flagged; no running divider is flagged
+   * - 44
+     - A wait_sel that multiplies the whole wait breaks the 60 us budget, 72.3 us at x2 and 98.3 us at x4 at 32 MHz.
+     - serious
+     - The short windows start after HOLD_COARSE (128 periods) and overlap vctrl's settling, and only the first long window waits for HOLD_WAIT times the setting. With a longer wait the short windows start as late as still lets them end by then, at no cost in time. The calibration_time row runs at wait_sel 0.
+     - cal, row ``calibration_time``; logic bench per setting
+     - 50.375 us at 32 MHz at every corner; 59.1 us at 32 MHz for wait_sel 1

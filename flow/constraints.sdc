@@ -15,13 +15,19 @@ create_clock -name clk_ref -period $ref_period [get_ports clk_ref]
 create_clock -name clk_div -period $div_period [get_ports clk_div]
 set_clock_uncertainty 0.2 [all_clocks]
 
-# Enable and acknowledge cross through two-flop synchronisers, and the count
-# bus is read only after the acknowledge has fallen, while it stands still.
-set_clock_groups -asynchronous -group {clk_ref} -group {clk_div}
+# clk_ref reaches the clk_div side only through the enable's synchroniser and
+# the reset synchroniser's release, so those paths are false. Back the other way the acknowledge and
+# the activity count cross through synchronisers, and the count bus is read
+# only once the acknowledge has fallen. The bus is still given one clk_ref
+# period, datapath only, so that its bits arrive together; the same bound
+# on the synchronisers' inputs costs nothing.
+set_false_path -from [get_clocks clk_ref] -to [get_clocks clk_div]
+set_max_delay -ignore_clock_latency -from [get_clocks clk_div] -to [get_clocks clk_ref] $ref_period
+set_false_path -hold -from [get_clocks clk_div] -to [get_clocks clk_ref]
 
 # ---------------------------------------------------------------- ports
 
-set inputs  [get_ports {rst_n start manual band_in[*]}]
+set inputs  [get_ports {rst_n start manual band_in[*] wait_sel[*]}]
 set outputs [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]

@@ -25,6 +25,7 @@ class Result:
     channel: float
     code: int
     out_of_range: bool
+    count_error: bool
     time_us: float
 
 
@@ -36,7 +37,7 @@ class Verdict:
     out_of_range: int
 
 
-LINE = re.compile(r"^channel (\S+) code (\S+) out_of_range (\S+) time_ns (\S+)$")
+LINE = re.compile(r"^channel (\S+) code (\S+) out_of_range (\S+) count_error (\S+) time_ns (\S+)$")
 TIMEOUT = re.compile(r"^channel (\S+) timeout$")
 COUNT = re.compile(r"^channels = (\S+)$")
 
@@ -91,12 +92,13 @@ def read_results(text, channels):
         if found := LINE.match(line):
             channel = _number(found.group(1), "channel")
             code = _number(found.group(2), "code")
-            flag = found.group(3)
-            if code not in range(8) or code != int(code) or flag not in ("0", "1"):
+            flags = found.group(3, 4)
+            if code not in range(8) or code != int(code) or any(flag not in ("0", "1") for flag in flags):
                 raise CalibrationError(f"garbled line: {line!r}")
             if channel in results:
                 raise CalibrationError(f"channel {channel} printed twice")
-            results[channel] = Result(channel, int(code), flag == "1", _number(found.group(4), "time") / 1e3)
+            results[channel] = Result(channel, int(code), flags[0] == "1", flags[1] == "1",
+                                      _number(found.group(5), "time") / 1e3)
         elif found := TIMEOUT.match(line):
             timeouts.append(_number(found.group(1), "channel"))
         elif found := COUNT.match(line):
@@ -114,7 +116,10 @@ def read_results(text, channels):
 
 
 def judge(channels, results, timeouts, bands, long_window):
-    """Failures, the least reach left over every channel, and the longest calibration."""
+    """Failures, the least reach left over every channel, and the longest calibration.
+
+    A channel that ended with count_error found no code, so it fails and gives no margin.
+    """
     check_bands(bands)
     failures = [f"channel {channel:g}: calibration did not end" for channel in timeouts]
     margins, times = [], []
@@ -122,15 +127,18 @@ def judge(channels, results, timeouts, bands, long_window):
         if channel in timeouts:
             continue
         result = results[channel]
+        times.append(result.time_us)
+        if result.count_error:
+            failures.append(f"channel {channel:g}: count_error")
+            continue
         allowed = right_codes(channel, bands, channel / long_window)
         left = reach(channel, bands[result.code])
         margins.append(left)
-        times.append(result.time_us)
         if result.code not in allowed:
             failures.append(f"channel {channel:g}: code {result.code}, not {' or '.join(map(str, sorted(allowed)))}")
         if left < 0:
             failures.append(f"channel {channel:g}: code {result.code} spans {bands[result.code].low:.1f} to "
                             f"{bands[result.code].high:.1f} MHz")
     if not margins:
-        raise CalibrationError("no channel finished, so there is no margin")
+        raise CalibrationError("no channel found a code, so there is no margin")
     return Verdict(failures, min(margins), max(times), sum(results[c].out_of_range for c in results))

@@ -23,13 +23,14 @@ MODELS = [
 ]
 SWITCHES = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
 
-# DC levels of the ports near the oscillating operating point, code 4, and the nodes checked
+# DC levels of the ports near the oscillating operating point, code 4, or holding, and the nodes checked
 CELLS = {
     "vco_pair": ({"vdd": 1.8, "vss": 0, "top": 1.3, "tp": 0.78, "tn": 0.78, "en": 1.8}, ["tp", "tn"]),
     "vco_varactor": ({"tp": 0.78, "tn": 0.78, "vctrl": 0.9, "vss": 0}, ["tp", "tn"]),
     "vco_bank": ({"tp": 0.78, "tn": 0.78, "b0": 0, "b1": 0, "b2": 1.8, "vss": 0}, ["tp", "tn"]),
     "vco_tail": ({"vdd": 1.8, "vss": 0, "iref": 0.60, "top": 1.3, "bias": 0.72, "gate": 0.72, "mid": 1.6},
                  ["gate", "bias", "mid"]),
+    "vco_hold": ({"vdd": 1.8, "vss": 0, "hold": 1.8, "vctrl": 1.12}, ["vctrl"]),
 }
 
 

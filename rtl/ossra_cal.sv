@@ -7,7 +7,8 @@
 module ossra_cal #(
     parameter int SHORT_WINDOW = 128,   // clk_ref periods a successive-approximation window
     parameter int LONG_WINDOW  = 512,   // clk_ref periods a nearer-code window
-    parameter int HOLD_WAIT    = 416,   // clk_ref periods from hold rising to the first window
+    parameter int HOLD_COARSE  = 128,   // least clk_ref periods from hold rising to the first short window
+    parameter int HOLD_WAIT    = 416,   // least clk_ref periods from hold rising to the first long window, wait_sel 0
     parameter int BAND_WAIT    = 16     // clk_ref periods from a band change to the next window
 ) (
     input  logic       clk_ref,
@@ -16,11 +17,13 @@ module ossra_cal #(
     input  logic       start,
     input  logic       manual,
     input  logic [2:0] band_in,
+    input  logic [1:0] wait_sel,
     output logic [2:0] band,
     output logic       hold,
     output logic       busy,
     output logic       done,
-    output logic       out_of_range
+    output logic       out_of_range,
+    output logic       count_error
 );
 
     // the count saturates at four long windows
@@ -28,13 +31,14 @@ module ossra_cal #(
 
     logic                  reset_ref_n;
     logic                  reset_div_n;
-    logic                  crossing_reset;
     logic                  count_enable;
     logic                  counting;
+    logic [1:0]            activity;
     logic [COUNT_BITS-1:0] div_count;
     logic [COUNT_BITS-1:0] count;
     logic                  measure;
     logic                  measured;
+    logic                  failed;
     logic                  long_window;
     logic [2:0]            code;
     logic                  search_hold;
@@ -48,11 +52,9 @@ module ossra_cal #(
         .reset_n    (reset_ref_n)
     );
 
-    // The crossing's time-out resets the clk_div side asynchronously,
-    // because a stopped clk_div cannot clock a reset of its own.
     ossra_cal_reset_sync reset_div_sync (
         .clk        (clk_div),
-        .reset_in_n (rst_n & ~crossing_reset),
+        .reset_in_n (rst_n),
         .reset_n    (reset_div_n)
     );
 
@@ -65,6 +67,7 @@ module ossra_cal #(
         .reset_n      (reset_div_n),
         .count_enable (count_enable),
         .counting     (counting),
+        .activity     (activity),
         .count        (div_count)
     );
 
@@ -79,10 +82,11 @@ module ossra_cal #(
         .measure        (measure),
         .long_window    (long_window),
         .counting       (counting),
+        .activity       (activity),
         .div_count      (div_count),
         .count_enable   (count_enable),
-        .crossing_reset (crossing_reset),
         .measured       (measured),
+        .failed         (failed),
         .count          (count)
     );
 
@@ -91,6 +95,7 @@ module ossra_cal #(
     ossra_cal_search #(
         .SHORT_WINDOW (SHORT_WINDOW),
         .LONG_WINDOW  (LONG_WINDOW),
+        .HOLD_COARSE  (HOLD_COARSE),
         .HOLD_WAIT    (HOLD_WAIT),
         .BAND_WAIT    (BAND_WAIT),
         .COUNT_BITS   (COUNT_BITS)
@@ -99,7 +104,9 @@ module ossra_cal #(
         .reset_n      (reset_ref_n),
         .start        (start),
         .manual       (manual),
+        .wait_sel     (wait_sel),
         .measured     (measured),
+        .failed       (failed),
         .count        (count),
         .measure      (measure),
         .long_window  (long_window),
@@ -107,7 +114,8 @@ module ossra_cal #(
         .hold         (search_hold),
         .busy         (search_busy),
         .done         (done),
-        .out_of_range (out_of_range)
+        .out_of_range (out_of_range),
+        .count_error  (count_error)
     );
 
     // ---------------------------------------------------------------- outputs

@@ -11,6 +11,7 @@ module ossra_cal_fdiv #(
     input  logic                  reset_n,
     input  logic                  count_enable,
     output logic                  counting,
+    output logic [1:0]            activity,
     output logic [COUNT_BITS-1:0] count
 );
 
@@ -37,5 +38,13 @@ module ossra_cal_fdiv #(
 
     // acknowledge, back through a synchroniser in the clk_ref domain
     assign counting = enable;
+
+    // A two-bit Gray count of clk_div edges, watched from the clk_ref domain.
+    // One toggling bit would alias: with clk_div near clk_ref and a
+    // fractional-N divider's jitter, reference periods with two edges and
+    // with none can alternate, and the bit then reads still for several periods.
+    always_ff @(posedge clk_div or negedge reset_n)
+        if (!reset_n) activity <= 2'b00;
+        else          activity <= {activity[0], ~activity[1]};
 
 endmodule

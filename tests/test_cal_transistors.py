@@ -81,7 +81,7 @@ cosim start_ns 13.2231
 cosim hold_ns 14.0496 hold 1
 cosim count_ns 920.6608 band 4 long 0 count 128
 cosim band_ns 921.4873 band 2
-cosim done_ns 3151.2386 band 4 out_of_range 0
+cosim done_ns 3151.2386 band 4 out_of_range 0 count_error 0
 """
 
 
@@ -90,13 +90,14 @@ def test_record_reads_every_kind():
     assert record.start_ns == pytest.approx(13.2231)
     assert record.bands == [(0.8264, 4), (921.4873, 2)]
     assert record.counts == [(920.6608, 4, 0, 128)]
-    assert record.done == (3151.2386, 4, 0)
+    assert record.done == (3151.2386, 4, 0, 0)
 
 
 @pytest.mark.parametrize("text, message", [
     (RECORD.replace("count 128", "count x"), "cannot read"),
     (RECORD.replace("long 0 ", ""), "unexpected fields"),
-    (RECORD + "cosim done_ns 3200.0 band 4 out_of_range 0\n", "second done"),
+    (RECORD + "cosim done_ns 3200.0 band 4 out_of_range 0 count_error 0\n", "second done"),
+    (RECORD.replace(" count_error 0", ""), "unexpected fields"),
     (RECORD.replace("cosim start_ns 13.2231\n", ""), "no start"),
     ("", "no start"),
 ])
@@ -109,7 +110,27 @@ def test_cal_bench_code_needs_its_log(tmp_path):
     with pytest.raises(bench.BenchError, match="no cal bench result"):
         bench.cal_bench_code(tmp_path / "missing.log", 2420)
     log = tmp_path / "run.log"
-    log.write_text("channel 2420.000 code 4 out_of_range 0 time_ns 59343.750\n")
+    log.write_text("channel 2420.000 code 4 out_of_range 0 count_error 0 time_ns 50375.000\n")
     assert bench.cal_bench_code(log, 2420) == 4
     with pytest.raises(bench.BenchError, match="0 times"):
         bench.cal_bench_code(log, 2457)
+
+
+# ---------------------------------------------------------------- verdict
+
+CLEAN = {"done": "1", "final_code": "4", "out_of_range": "0", "count_error": "0", "unsettled_changes": "0",
+         "settle_ns": "9.1"}
+
+
+def test_judge_passes_a_clean_run():
+    assert bench.judge(bench.Run(2420, [], 0, 1.0, "", dict(CLEAN), 4, [])) == []
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"count_error": "1"}, "count_error 1"),
+    ({"count_error": None}, "count_error not printed"),
+    ({"final_code": "3"}, "final code 3 against the cal bench's 4"),
+])
+def test_judge_names_each_fault(change, reason):
+    values = {key: value for key, value in {**CLEAN, **change}.items() if value is not None}
+    assert reason in bench.judge(bench.Run(2420, [], 0, 1.0, "", values, 4, []))

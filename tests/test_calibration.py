@@ -40,9 +40,9 @@ def test_reach_takes_the_nearer_end_with_its_sign():
 
 def test_judge_margin_failures_and_time():
     channels = [2430.0, 2452.0, 2468.0]
-    results = {2430.0: Result(2430.0, 3, False, 55.0),
-               2452.0: Result(2452.0, 3, False, 57.5),
-               2468.0: Result(2468.0, 3, False, 56.0)}
+    results = {2430.0: Result(2430.0, 3, False, False, 55.0),
+               2452.0: Result(2452.0, 3, False, False, 57.5),
+               2468.0: Result(2468.0, 3, False, False, 56.0)}
     verdict = judge(channels, results, [], BANDS, 512)
     # 2468 lies 8 MHz past the tie and wants code 2; code 3 still reaches it with 22 MHz left
     assert verdict.failures == ["channel 2468: code 3, not 2"]
@@ -51,14 +51,14 @@ def test_judge_margin_failures_and_time():
 
 
 def test_judge_counts_a_code_that_cannot_reach():
-    results = {2400.0: Result(2400.0, 3, False, 50.0)}
+    results = {2400.0: Result(2400.0, 3, False, False, 50.0)}
     verdict = judge([2400.0], results, [], BANDS, 512)
     assert len(verdict.failures) == 2
     assert verdict.margin_mhz == pytest.approx(-10.0)
 
 
 def test_judge_counts_a_timeout():
-    results = {2440.0: Result(2440.0, 3, False, 50.0)}
+    results = {2440.0: Result(2440.0, 3, False, False, 50.0)}
     verdict = judge([2440.0, 2441.0], results, [2441.0], BANDS, 512)
     assert verdict.failures == ["channel 2441: calibration did not end"]
 
@@ -66,24 +66,27 @@ def test_judge_counts_a_timeout():
 def test_bands_out_of_order_fail():
     swapped = [BANDS[1], BANDS[0], *BANDS[2:]]
     with pytest.raises(CalibrationError):
-        judge([2440.0], {2440.0: Result(2440.0, 3, False, 50.0)}, [], swapped, 512)
+        judge([2440.0], {2440.0: Result(2440.0, 3, False, False, 50.0)}, [], swapped, 512)
 
 
 def test_testbench_output_read():
     text = (CASES / "cal_tb_output.txt").read_text()
-    results, timeouts = read_results(text, [2400.0, 2401.0, 2402.0])
-    assert results[2400.0] == Result(2400.0, 5, False, pytest.approx(57.125))
+    results, timeouts = read_results(text, [2400.0, 2401.0, 2402.0, 2403.0])
+    assert results[2400.0] == Result(2400.0, 5, False, False, pytest.approx(57.125))
     assert results[2401.0].out_of_range
     assert timeouts == [2402.0]
 
 
 @pytest.mark.parametrize("text", [
-    "channel 2400 code 5 out_of_range 0 time_ns 57125\n",                                  # no count: unfinished
-    "channel 2400 code 5 out_of_range 0 time_ns 57125\nchannels = 2\n",                     # count disagrees
-    "channel 2400 code 9 out_of_range 0 time_ns 57125\nchannels = 1\n",                     # no such code
-    "channel 2400 code 5 out_of_range x time_ns 57125\nchannels = 1\n",                     # unknown flag
+    "channel 2400 code 5 out_of_range 0 count_error 0 time_ns 57125\n",                    # no count: unfinished
+    "channel 2400 code 5 out_of_range 0 count_error 0 time_ns 57125\nchannels = 2\n",       # count disagrees
+    "channel 2400 code 9 out_of_range 0 count_error 0 time_ns 57125\nchannels = 1\n",       # no such code
+    "channel 2400 code 5 out_of_range x count_error 0 time_ns 57125\nchannels = 1\n",       # unknown flag
+    "channel 2400 code 5 out_of_range 0 count_error 2 time_ns 57125\nchannels = 1\n",       # unknown flag
+    "channel 2400 code 5 out_of_range 0 time_ns 57125\nchannels = 1\n",                     # no count_error
     "channel 2400 code 5 time_ns 57125\nchannels = 1\n",                                    # short line
-    "channel 2400 code 5 out_of_range 0 time_ns 57125\nchannel 2400 code 5 out_of_range 0 time_ns 1\nchannels = 1\n",
+    "channel 2400 code 5 out_of_range 0 count_error 0 time_ns 57125\n"
+    "channel 2400 code 5 out_of_range 0 count_error 0 time_ns 1\nchannels = 1\n",          # printed twice
     "",
 ])
 def test_garbled_or_missing_output_fails(text):

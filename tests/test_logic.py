@@ -63,3 +63,16 @@ def test_missing_simulator_fails(tmp_path):
     assert result.returncode != 0
     assert "iverilog is not on PATH" in result.stdout
     assert "failures =" not in result.stdout
+
+
+def test_notes_skipped_and_numbered_names_read():
+    text = ("# wait_sel 1: first short window 392 and first long window 832 periods after hold\n"
+            "longest_cycles_1 = 1882\nfailures = 0\nreset_unknowns = 0\n")
+    figures, failed = logic.read_output(text)
+    assert figures["longest_cycles_1"] == 1882
+    assert failed == []
+
+
+def test_comment_without_its_space_fails():
+    with pytest.raises(logic.LogicError):
+        logic.read_output("#wait_sel 1\nfailures = 0\nreset_unknowns = 0\n")

@@ -20,7 +20,7 @@ from ossra import meter, whole  # noqa: E402
 RUN_FOLDER = Path("spec") / bench.BENCH / bench.CORNER / "cal"
 FREQUENCY_CYCLES = 64       # tank cycles a plotted frequency point
 MAX_BYTES = 150_000
-SOURCE = (f"extracted core, schematic buffer, coil and vco_hold, tt; make cal-transistors "
+SOURCE = (f"extracted core and vco_hold, schematic buffer, coil model, tt; make cal-transistors "
           f"(signoff sim {bench.CONFIG} {bench.BENCH} --corner tt -D channel=MHZ)")
 
 
@@ -88,9 +88,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 doc/figures/cal_transistors.py")
     parser.add_argument("--run", type=Path, default=ROOT / "build/cal_transistors")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/figures/cal_transistors.png")
+    parser.add_argument("--channel", type=int, choices=bench.CHANNELS, help="one channel; both when left out")
     args = parser.parse_args(argv)
+    channels = (args.channel,) if args.channel else bench.CHANNELS
     try:
-        runs = {channel: read_channel(args.run / str(channel)) for channel in bench.CHANNELS}
+        runs = {channel: read_channel(args.run / str(channel)) for channel in channels}
         draw(runs, args.out)
     except PlotError as error:
         print(f"cal_transistors.py: {error}", file=sys.stderr)

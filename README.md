@@ -2,7 +2,7 @@
 
 Ossra is a 2.4 GHz LC VCO hard IP on SKY130 for an industrial wireless sensor-node chip. It covers the 2400 to 2483.5 MHz ISM band with a 3-bit band code and a 0.3 to 1.5 V control voltage, runs from a 1.71 to 1.89 V supply that it shares with logic, and is built from the kit's devices and simulated in ngspice. The core is a complementary cross-coupled pair with inversion-mode nfet varactors, a binary MIM band bank and a long-channel PMOS tail mirror with a cascode on its drain and a 1 MHz gate filter. The cascode holds the mirror's V_SD fixed under the shared supply, so neither a static supply change nor a supply step reaches the tail current. A differential inverter buffer drives the divider input. The tank coil is sized by the project's own geometric-programming sizer from the square-spiral model of *Optimization of Inductor Circuits via Geometric Programming* and enters the circuit as a lumped pi-model. The sizer chose the spiral on met4 joined under met5 over met5 alone, for its higher R_tank.
 
-A digital band-select calibration, `ossra_cal`, brings the band up on its own. It is synthesisable SystemVerilog, routed through the kit's stock OpenROAD flow, and runs from the PLL's reference clock and divider output. While it searches, `vco_hold` ties vctrl to 0.62 of vdd through a resistor divider, and the logic counts the divider's edges against the reference in windows of 128 and then 512 reference periods, so that it keeps the code nearest the channel. At 32 MHz a calibration takes at most 59.4 us.
+A digital band-select calibration, `ossra_cal`, brings the band up on its own. It is synthesisable SystemVerilog, routed through the kit's stock OpenROAD flow, and runs from the PLL's reference clock and divider output. While it searches, `vco_hold` ties vctrl to 0.62 of vdd through a resistor divider, and the logic counts the divider's edges against the reference in windows of 128 and then 512 reference periods, so that it keeps the code nearest the channel. A count that cannot be trusted, from a divider that went missing or two long counts that do not bracket the channel, ends the calibration with `count_error` and the band on its last calibrated code. At 32 MHz a calibration takes at most 50.6 us with the shortest hold wait, and `wait_sel` lengthens the wait before the long windows for faster references and larger loop filters.
 
 ## 1 Block diagram
 
@@ -24,13 +24,13 @@ A digital band-select calibration, `ossra_cal`, brings the band up on its own. I
 
  vctrl ◄── vco_hold (res_high_po divider, 0.62 vdd while hold is high)
               ▲ hold
- clk_ref, clk_div ──► ossra_cal ──► b2 b1 b0, hold, busy, done, out_of_range
+ clk_ref, clk_div ──► ossra_cal ──► b2 b1 b0, hold, busy, done, out_of_range, count_error
  start, manual, band_in ──┘         (synthesisable SystemVerilog, sky130_fd_sc_hd)
 ```
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/ossra.toml` at the five corners (tt 1.80 V 27 C, ss_cold and ss_hot 1.71 V, ff_cold and ff_hot 1.89 V, at -40 C and 105 C), and the worst corner is named. The whole-circuit benches run on the extracted core: the pair, varactor, bank and tail drawn in Magic and extracted with their wiring capacitance, with the buffer's schematic (estimated loads) and the coil's lumped model. The block rows run on each block's extraction alone. The model and noise benches take their parameters from block runs on the same extracted netlists, and the phase noise is an estimate from Leeson's form with the core's `.noise` at bias. signoff's own table reads "met on the schematic" for the whole-circuit rows, because the buffer, the coil and vco_hold have no layout and so enter those runs as schematics. The Source column below names the drawn part that the figure stands on. `signoff run signoff/ossra.toml` ends SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives every figure at every corner with its source.
+The figures below come from `signoff run signoff/ossra.toml` at the five corners (tt 1.80 V 27 C, ss_cold and ss_hot 1.71 V, ff_cold and ff_hot 1.89 V, at -40 C and 105 C), and the worst corner is named. The whole-circuit benches run on the extracted core: the pair, varactor, bank, tail and vco_hold drawn in Magic and extracted with their wiring capacitance, with the buffer's schematic (estimated loads) and the coil's lumped model. The block rows run on each block's extraction alone. The model and noise benches take their parameters from block runs on the same extracted netlists, and the phase noise is an estimate from Leeson's form with the core's `.noise` at bias. signoff's own table reads "met on the schematic" for the whole-circuit rows, because the buffer and the coil have no layout and so enter those runs as a schematic and a model. The Source column below names the drawn part that the figure stands on. `signoff run signoff/ossra.toml` ends SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives every figure at every corner with its source.
 
 | Row                                   | Limit                    | Result                           | Bench and corner            | Source    |
 |---------------------------------------|--------------------------|----------------------------------|-----------------------------|-----------|
@@ -49,11 +49,11 @@ The figures below come from `signoff run signoff/ossra.toml` at the five corners
 | Phase noise, stretch                  | at most -117 dBc/Hz      | -113.4 dBc/Hz, missed            | noise, ss_hot               | model     |
 | Model against transistors, 8 codes    | within 0.5% at tt        | 0.079%                           | model, tt                   | model     |
 | Calibration, 2400 to 2483 MHz         | no wrong code            | 0 failures at every corner       | cal, every corner           | model, RTL |
-| Calibration logic, directed cases     | no failure               | 0 failures, 399 checks           | logic                       | RTL       |
+| Calibration logic, directed cases     | no failure               | 0 failures, 2128 checks          | logic                       | RTL       |
 | Calibration logic, outputs from reset | no x or z                | 0                                | logic                       | RTL       |
 | Calibration logic, routing            | no violation             | 0                                | flow                        | routed    |
-| Calibration logic, slack at slow      | at least 0 ns            | 0.438 ns                         | flow                        | routed    |
-| Calibration logic, slack at fast      | at least 0 ns            | 0.101 ns                         | flow                        | routed    |
+| Calibration logic, slack at slow      | at least 0 ns            | 0.388 ns                         | flow                        | routed    |
+| Calibration logic, slack at fast      | at least 0 ns            | 0.095 ns                         | flow                        | routed    |
 
 The project's own rows are met at every corner, on the same runs:
 
@@ -74,29 +74,29 @@ The project's own rows are met at every corner, on the same runs:
 | Buffer alone, swing and duty cycle           | 400 mV, 40 to 60%   | 1584 mV and 46.3%, ss_cold    |
 | Pair's conductance against the coil's, ss_cold | at least 2.5      | 5.0                        |
 | Supply step, 20 to 60 ns after (stretch)     | at most 20 MHz/V    | 9.4 MHz/V, ss_cold, met    |
-| Calibration margin, least reach left         | at least 5 MHz      | 11.9 MHz, ss_cold          |
-| Calibration time at 32 MHz                   | at most 60 us       | 59.38 us                   |
+| Calibration margin, least reach left         | at least 5 MHz      | 12.9 MHz, ss_cold          |
+| Calibration time at 32 MHz, wait_sel 0       | at most 60 us       | 50.38 us                   |
 | Hold settled within 5 mV, plan's loop filter | at most 13 us       | 12.58 us, ss_hot           |
 | Hold level                                   | 61.5 to 62.5% of vdd | 61.94 to 62.07%           |
 | Hold divider current                         | at most 200 uA      | 198.8 uA, ff_cold          |
 | vctrl leakage with hold low                  | at most 1 nA        | 0.36 nA, ff_hot            |
 
-The buffer draws 19 to 28 uA with en low, and the whole IP 216 to 320 uA, most of it Mref's 100 uA and the set band bits' bias resistors (osc, standby operating point). Each drawn block's configuration (`signoff/vco_pair.toml`, `vco_varactor.toml`, `vco_bank.toml`, `vco_tail.toml`) ends SIGNOFF PASS with zero DRC errors, an LVS match and its row at every corner. The core takes 0.031 mm2, and ossra_cal 690 cells in 6545 um2 of sky130_fd_sc_hd (flow). Outside CI, `make cal-transistors` ran ossra_cal through ngspice's d_cosim on the extracted core at tt for 2420 and 2457 MHz with scaled clocks, and both ended on the cal bench's codes, with band changes settled within 9.1 ns (datasheet section 5.7). That run was made before the tail's cascode and the met4 and met5 coil and was not repeated. `doc/design_review.rst` has the review's cases, the layout and its run time, and the corner crossings.
+The buffer draws 19 to 28 uA with en low, and the whole IP 216 to 320 uA, most of it Mref's 100 uA and the set band bits' bias resistors (osc, standby operating point). Each drawn block's configuration (`signoff/vco_pair.toml`, `vco_varactor.toml`, `vco_bank.toml`, `vco_tail.toml`, `vco_hold.toml`) ends SIGNOFF PASS with zero DRC errors, an LVS match and its row at every corner. The core takes 0.032 mm2, and ossra_cal 864 cells in 7990 um2 of sky130_fd_sc_hd (flow). Outside CI, `make cal-transistors CHANNEL=2457` ran the hardened ossra_cal through ngspice's d_cosim on the extracted core and vco_hold at tt with scaled clocks. It ended on code 3 with no count_error, the cal bench's code, in 1610.5 reference periods, with band changes settled within 6.1 ns (datasheet section 5.7). The 2420 MHz channel was run only on the earlier logic, before the tail's cascode and the met4 and met5 coil. `doc/design_review.rst` has the review's cases, the layout and its run time, and the corner crossings.
 
 ## 3 Running it
 
-Two commands do the whole set-up on a fresh machine of the project's kind (ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the path). The first draws and extracts the four core blocks, then runs the main job, the whole circuit at the typical corner, and prints its frequency, swing, supply current and start-up time. The second runs the tests. It draws the core blocks, extracts them with Magic through `signoff extract`, merges each device's fingers and checks that tp, tn, the tail gate, the reference gate and the cascode's source keep Magic's capacitance within 1 fF. It then regenerates the coil and compares it with the committed one, runs pytest, and runs `signoff run` on each configuration in `signoff/`, printing each bench's wall time.
+Two commands do the whole set-up on a fresh machine of the project's kind (ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the path). The first draws and extracts the five core blocks, then runs the main job, the whole circuit at the typical corner, and prints its frequency, swing, supply current and start-up time. The second runs the tests. It draws the core blocks, extracts them with Magic through `signoff extract`, merges each device's fingers and checks that tp, tn, the tail gate, the reference gate, the cascode's source and vctrl keep Magic's capacitance within 1 fF. It then regenerates the coil and compares it with the committed one, runs pytest, and runs `signoff run` on each configuration in `signoff/`, printing each bench's wall time.
 
 ```
 make osc
 make check
 ```
 
-`.ci/run` installs the system packages, calls `make check` and prints the run's wall and CPU time. `signoff run signoff/ossra.toml` also runs the calibration logic's bench in Icarus, the cal bench on the model and `make flow`, which takes ossra_cal through the kit's stock OpenROAD flow into `build/flow`. Outside CI, `make crossings` runs the corner crossings, `make hold-level` the calibration margin against the hold level's share of vdd, and `make cal-transistors` a calibration through ngspice's d_cosim on the extracted core, and `make plots` and `make layout-pictures` remake the datasheet's plots from the last `signoff run signoff/ossra.toml`.
+`.ci/run` installs the system packages, calls `make check` and prints the run's wall and CPU time. `signoff run signoff/ossra.toml` also runs the calibration logic's bench in Icarus, the cal bench on the model and `make flow`, which takes ossra_cal through the kit's stock OpenROAD flow into `build/flow`. Outside CI, `make crossings` runs the corner crossings, `make hold-level` the calibration margin against the hold level's share of vdd, and `make cal-transistors` a calibration through ngspice's d_cosim on the extracted core (both channels, or one with `CHANNEL=MHZ`), and `make plots` and `make layout-pictures` remake the datasheet's plots from the last `signoff run signoff/ossra.toml`.
 
 ## 4 Ports
 
-The top subcircuit `ossra_vco` in `circuit/ossra_vco.sp` has these ports, in this order. The datasheet gives ossra_cal's ports and timing.
+The top subcircuit `ossra_vco` in `circuit/ossra_vco.sp` has these ports, in this order.
 
 | Port       | Direction       | Range                  | Function                                                        |
 |------------|-----------------|------------------------|-----------------------------------------------------------------|
@@ -109,6 +109,33 @@ The top subcircuit `ossra_vco` in `circuit/ossra_vco.sp` has these ports, in thi
 | iref       | current output  | 100 uA, sunk outside   | reference current drawn out of the IP; flows also in standby; the pin sits about 1.2 V under vdd (1.08 V of Mref and 120 mV of the cascode bias, tail bench at tt) and is the cascode gates |
 | outp, outn | output          | 0 to vdd               | buffered differential output                                    |
 
+The calibration logic `ossra_cal` in `rtl/ossra_cal.sv` has these ports. The datasheet (section 5) gives its operation and timing in full.
+
+| Port          | Direction | Function                                                                  |
+|---------------|-----------|---------------------------------------------------------------------------|
+| clk_ref       | input     | reference clock, 16 to 40 MHz                                             |
+| clk_div       | input     | the PLL divider's output, within 15% of clk_ref during a calibration      |
+| rst_n         | input     | reset, low active                                                         |
+| start         | input     | a rising edge starts a calibration; ignored while busy                    |
+| manual, band_in[2:0] | input | manual high: band follows band_in and no calibration runs           |
+| wait_sel[1:0] | input     | hold wait before the long windows, 416 clk_ref periods times 1, 2, 4 or 8 |
+| band[2:0]     | output    | to b2, b1 and b0                                                          |
+| hold          | output    | to hold                                                                   |
+| busy, done    | output    | busy from start to the end, done from the end to the next start           |
+| out_of_range  | output    | with done, the channel lies beyond code 0 or code 7                       |
+| count_error   | output    | with done, a count could not be trusted and no code was found; band holds the last calibrated code |
+
+Each setting of wait_sel has its own longest calibration, which the logic bench holds it to (RTL, `python3 benches/logic.py`). The calibration_time row runs at wait_sel 0.
+
+| wait_sel | Wait before the long windows (periods) | Longest calibration (periods) | At 16 MHz (us) | At 32 MHz (us) | At 40 MHz (us) |
+|----------|-----------------------------------------|-------------------------------|----------------|----------------|----------------|
+| 0        | 416                                     | 1620                          | 101.2          | 50.6           | 40.5           |
+| 1        | 832                                     | 1890                          | 118.1          | 59.1           | 47.2           |
+| 2        | 1664                                    | 2720                          | 170.0          | 85.0           | 68.0           |
+| 3        | 3328                                    | 4390                          | 274.4          | 137.2          | 109.8          |
+
+A gap in clk_div of 5 reference periods or more inside a counting window always ends the calibration with count_error. A shorter gap can go unseen, and it lowers that window's count by the edges it swallowed, at most 4 with clk_div at the reference frequency and 5 with clk_div 15% fast.
+
 ## 5 Tools
 
 The project needs these tools.
@@ -117,7 +144,7 @@ The project needs these tools.
 |---------------|------------------------------------------------------------------------|
 | signoff       | the project's sign-off; its last line is the verdict                   |
 | ngspice 45    | every simulation                                                       |
-| Magic 8.3     | layout of the four core blocks from the kit's device generators        |
+| Magic 8.3     | layout of the five core blocks from the kit's device generators        |
 | netgen 1.5    | layout against schematic, through `signoff`                            |
 | KLayout 0.30  | the kit's DRC deck, through `signoff`                                  |
 | SKY130 PDK    | device models, generators and rules, under `$PDK_ROOT/sky130A`         |
@@ -136,7 +163,7 @@ Only SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that ever
 | `circuit/`           | one hand-written subcircuit a block, the generated coil, the top level |
 | `rtl/`               | ossra_cal, one SystemVerilog module a file                             |
 | `flow/`              | ossra_cal's flow settings, constraints and script                      |
-| `layout/`            | one Magic script a drawn block (pair, varactor, bank, tail)            |
+| `layout/`            | one Magic script a drawn block (pair, varactor, bank, tail, hold)      |
 | `benches/`           | block decks, the whole-circuit command benches, and the logic, cal and flow benches with their SystemVerilog testbenches |
 | `ossra/`             | coil sizer, first-harmonic model, core noise and Leeson's estimate, frequency meter, pushing extractor, whole-circuit runs, finger merge and its capacitance check, the cal bench's judge, the flow's report reader and the Icarus compile of ossra_cal with a testbench |
 | `ossra/tank.toml`    | the sizer's inputs                                                     |

@@ -32,12 +32,12 @@ Ossra is an LC voltage-controlled oscillator for the 2400 to 2483.5 MHz ISM band
 
 All figures are untrimmed. The band code is the only selection, and no other setting is adjusted per corner or per part. Each figure carries one of three source tags:
 
-- **extracted**: the whole circuit or a block on the extracted core. The pair, varactor, bank and tail are drawn in Magic and extracted with their wiring capacitance. The buffer is simulated from its schematic with estimated routing loads, and the coil is the sizer's lumped model.
+- **extracted**: the whole circuit or a block on the extracted core. The pair, varactor, bank, tail and vco_hold are drawn in Magic and extracted with their wiring capacitance. The buffer is simulated from its schematic with estimated routing loads, and the coil is the sizer's lumped model.
 - **schematic**: a block that is not drawn (the buffer alone, the coil model).
 - **model**: the first-harmonic model of `ossra/model.py`, whose parameters come from block runs on the same extracted netlists at the same corner.
 - **RTL** and **routed**: ossra_cal in Icarus, and ossra_cal after the kit's stock OpenROAD flow, timed in OpenSTA on the flow's own extraction.
 
-signoff's report reads "met on the schematic" for every whole-circuit row, because the buffer, the coil and vco_hold are not drawn and enter those runs as schematics. The tag **extracted** names the drawn core that those figures stand on.
+signoff's report reads "met on the schematic" for every whole-circuit row, because the buffer and the coil are not drawn and enter those runs as a schematic and a model. The tag **extracted** names the drawn core that those figures stand on.
 
 The phase noise is an estimate. It uses Leeson's form with the tank's Q and the active core's short-circuit noise current from an ngspice `.noise` run at the DC operating point. It is not a periodic noise analysis, so it leaves out the cyclostationary shaping of the devices' noise and the upconversion of flicker noise.
 
@@ -205,105 +205,148 @@ The plot is made by `make plots` (`doc/figures/phase_noise.py`) from the noise b
 
 ### 5.1 Operation
 
-The PLL sets its divider to the channel's ratio N, integer or fractional, and then raises `start`. `ossra_cal` raises `hold`, which ties vctrl to 0.62 of vdd through `vco_hold`, and waits for vctrl to settle. It then counts the divider's edges C in windows of M reference periods. C above M means that the VCO runs above the channel, and a set bit lowers the frequency. Three windows of M = 128 find the code c by successive approximation from b2, so that c lies above the channel and c + 1 below it at the hold level. Windows of M = 512 then keep whichever of c and c + 1 gives the smaller |C - M|, and a tie keeps c. A channel beyond code 0 or code 7 keeps that end code and raises `out_of_range`. `hold` then falls, `done` rises and the PLL closes its loop from the hold level. With `manual` high the band follows `band_in` at once and no calibration runs.
+The PLL sets its divider to the channel's ratio N, integer or fractional, and then raises `start`. `ossra_cal` raises `hold`, which ties vctrl to 0.62 of vdd through `vco_hold`. It then counts the divider's edges C in windows of M reference periods. C above M means that the VCO runs above the channel, and a set bit lowers the frequency. Three windows of M = 128 find the code c by successive approximation from b2, so that c lies above the channel and c + 1 below it at the hold level. Windows of M = 512 then keep whichever of c and c + 1 gives the smaller |C - M|, and a tie keeps c. A channel beyond code 0 or code 7 keeps that end code and raises `out_of_range`. `hold` then falls, `done` rises and the PLL closes its loop from the hold level. With `manual` high the band follows `band_in` at once and no calibration runs.
 
-The count runs in the clk_div domain and crosses to clk_ref through a two-flop handshake. If clk_div stops, a time-out of two windows in the clk_ref domain takes the count as zero and resets the clk_div side, so the calibration ends with `out_of_range` and never hangs.
+The short windows tolerate a few MHz of error, because a decision can only go wrong for a code that close to the channel, and the long windows then still compare that code with its neighbour. They start after a coarse wait and overlap vctrl's settling. The first long window waits until vctrl has settled, HOLD_WAIT reference periods after `hold` rose, and `wait_sel` multiplies that wait by 1, 2, 4 or 8 for faster references and larger loop filters. With a longer wait the short windows start later too, so that they end about when the long wait does, and the calibration takes no longer for it.
+
+The count runs in the clk_div domain and crosses to clk_ref through a two-flop handshake. A count that cannot be trusted ends the calibration at once with `count_error` and `done` high, `hold` low, `out_of_range` low and the band back on the last calibrated code (code 4 after reset). That happens in three cases:
+
+- clk_div goes missing while a window counts. A two-bit Gray count of clk_div edges is synchronised into clk_ref, and three reference edges in a row without a change flag it.
+- the count's handshake has not returned two window lengths after the window ended, which only a divider that stops as a window ends can cause.
+- the two long counts do not bracket the channel. The count at c must be at least M - 1 and the count at c + 1 at most M + 5, one short count's worth in long counts and one more, except where the channel lies beyond an end code.
+
+The activity check cannot see every gap. A gap in clk_div of 5 reference periods or more inside a counting window is always flagged. A shorter one can go unseen, with the synchroniser's one period of uncertainty at either end, and it lowers that window's count by the edges it swallowed, each lost edge by one count as the count's own quantisation already can. That is at most 4 counts with clk_div at the reference frequency and 5 with clk_div 15% fast. In a long window 4 counts are 19 MHz at 2440 MHz.
 
 ### 5.2 Ports
 
 `ossra_cal` in `rtl/ossra_cal.sv` has the ports below.
 
-| Port         | Direction | Function                                                                  |
-|--------------|-----------|---------------------------------------------------------------------------|
-| clk_ref      | input     | reference clock, 16 to 40 MHz                                             |
-| clk_div      | input     | the PLL divider's output, f_vco/N, within 15% of clk_ref during a calibration |
-| rst_n        | input     | reset, low active, asserted at once and released in step with each clock  |
-| start        | input     | a rising edge, synchronous to clk_ref, starts a calibration; ignored while busy |
-| manual       | input     | high: band follows band_in, hold stays low and no calibration runs        |
-| band_in[2:0] | input     | band code in manual mode                                                  |
-| band[2:0]    | output    | to b2, b1 and b0 of ossra_vco                                             |
-| hold         | output    | to hold of ossra_vco                                                      |
-| busy         | output    | high from start to the end of a calibration                               |
-| done         | output    | high from the end of a calibration to the next start                      |
-| out_of_range | output    | with done, the channel lies beyond code 0 or code 7                       |
+| Port          | Direction | Function                                                                  |
+|---------------|-----------|---------------------------------------------------------------------------|
+| clk_ref       | input     | reference clock, 16 to 40 MHz                                             |
+| clk_div       | input     | the PLL divider's output, f_vco/N, within 15% of clk_ref during a calibration |
+| rst_n         | input     | reset, low active, asserted at once and released in step with each clock  |
+| start         | input     | a rising edge, synchronous to clk_ref, starts a calibration; ignored while busy |
+| manual        | input     | high: band follows band_in, hold stays low and no calibration runs        |
+| band_in[2:0]  | input     | band code in manual mode                                                  |
+| wait_sel[1:0] | input     | hold wait before the long windows, HOLD_WAIT times 1, 2, 4 or 8; static during a calibration |
+| band[2:0]     | output    | to b2, b1 and b0 of ossra_vco                                             |
+| hold          | output    | to hold of ossra_vco                                                      |
+| busy          | output    | high from start to the end of a calibration                               |
+| done          | output    | high from the end of a calibration to the next start                      |
+| out_of_range  | output    | with done, the channel lies beyond code 0 or code 7                       |
+| count_error   | output    | with done, a count could not be trusted and no code was found; band holds the last calibrated code |
 
 ### 5.3 Timing
 
-The table gives the logic's parameters and timing. A calibration takes at most 1900 reference periods (`python3 benches/logic.py`, longest case 1899 periods), so its time scales as 1/fref.
+The logic's parameters are given below. Its time scales as 1/fref.
 
-| Parameter or figure             | Value                                                       |
-|---------------------------------|-------------------------------------------------------------|
-| SHORT_WINDOW, LONG_WINDOW       | 128 and 512 clk_ref periods                                 |
-| HOLD_WAIT                       | 416 clk_ref periods, 13.0 us at 32 MHz                      |
-| BAND_WAIT                       | 16 clk_ref periods after each band change, 0.5 us at 32 MHz |
-| Calibration time, longest       | 59.4 us at 32 MHz, 47.5 us at 40 MHz, 119 us at 16 MHz      |
-| Final resolution, one count     | f/512, 4.69 MHz at 2400 MHz to 4.85 MHz at 2483 MHz         |
+| Parameter                 | Value                                                       |
+|---------------------------|-------------------------------------------------------------|
+| SHORT_WINDOW, LONG_WINDOW | 128 and 512 clk_ref periods                                 |
+| HOLD_COARSE               | 128 clk_ref periods, the least wait before the first short window |
+| HOLD_WAIT                 | 416 clk_ref periods at wait_sel 0, the least wait before the first long window |
+| BAND_WAIT                 | 16 clk_ref periods after each band change                   |
+| Final resolution, one count | f/512, 4.69 MHz at 2400 MHz to 4.85 MHz at 2483 MHz       |
 
-HOLD_WAIT covers the plan's loop filter, R1 of 16 kOhm in series with C1 of 200 pF, across C2 of 20 pF. With another filter, C1 settles through R1 and vco_hold's Thevenin resistance R_th, and vctrl comes within 5 mV of the hold level after
+The table below gives each setting's waits and its longest calibration, from `hold` rising to `done`. The logic bench counts both waits in clk_ref periods at each setting and holds every calibration to the longest count stated here (RTL, `python3 benches/logic.py`, longest case 1612, 1882, 2714 and 4378 periods). The calibration_time row runs at wait_sel 0.
+
+| wait_sel | First short window (periods) | First long window (periods) | At 16 MHz (us) | At 32 MHz (us) | At 40 MHz (us) | Longest calibration (periods) | At 16 MHz (us) | At 32 MHz (us) | At 40 MHz (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 128  | 416 (560 in the run) | 26.0  | 13.0  | 10.4 | 1620 | 101.2 | 50.6  | 40.5  |
+| 1 | 392  | 832                  | 52.0  | 26.0  | 20.8 | 1890 | 118.1 | 59.1  | 47.2  |
+| 2 | 1224 | 1664                 | 104.0 | 52.0  | 41.6 | 2720 | 170.0 | 85.0  | 68.0  |
+| 3 | 2888 | 3328                 | 208.0 | 104.0 | 83.2 | 4390 | 274.4 | 137.2 | 109.8 |
+
+At wait_sel 0 the search itself outlasts HOLD_WAIT, so the first long window starts 560 periods after `hold` rose. The times in us of the first long window are those of HOLD_WAIT.
+
+The long windows need vctrl within 5 mV of the hold level. With a loop filter of R1 in series with C1, across C2, C1 settles through R1 and vco_hold's Thevenin resistance R_th, and vctrl comes within 5 mV after
 
 t = tau ln(R_th dV / ((R1 + R_th) 5 mV)),   tau = (R1 + R_th) C1 + R_th (C2 + 9.9 pF)
 
-where dV is the largest step from the loop's last vctrl to the hold level. R_th is r (1 - r) vdd over the holding current, 2.2 kOhm at ff_cold to 3.2 kOhm at ss_hot. With the plan's filter and dV of 0.76 V (from 0.3 V) the expression gives 12.7 us at ss_hot against the hold bench's 12.58 us. HOLD_WAIT must be at least t fref, rounded up.
+where dV is the largest step from the loop's last vctrl to the hold level. R_th is r (1 - r) vdd over the holding current, 2.2 kOhm at ff_cold to 3.2 kOhm at ss_hot. With the plan's filter (R1 16 kOhm, C1 200 pF, C2 20 pF) and dV of 0.76 V (from 0.3 V at ss_hot) the expression gives 12.7 us against the hold bench's 12.58 us, and for 1 nF behind 5 kOhm it gives 33.9 us against 33.56 us from a copy of the hold deck with that filter, run once outside CI at ss_hot on the extracted vco_hold (`signoff sim`, 80 us transient). A setting covers a filter when its wait in us is at least t. The table gives the largest tau that each setting covers, with R_th of 3.2 kOhm and dV of 0.76 V at ss_hot, the slowest corner, for two values of R1.
+
+| wait_sel | R1 16 kOhm, 16 MHz (us) | 32 MHz (us) | 40 MHz (us) | R1 5 kOhm, 16 MHz (us) | 32 MHz (us) | 40 MHz (us) |
+|---|---|---|---|---|---|---|
+| 0 | 8.06  | 4.03  | 3.23  | 6.38  | 3.19  | 2.55  |
+| 1 | 16.13 | 8.06  | 6.45  | 12.75 | 6.38  | 5.10  |
+| 2 | 32.26 | 16.13 | 12.90 | 25.51 | 12.75 | 10.20 |
+| 3 | 64.51 | 32.26 | 25.80 | 51.02 | 25.51 | 20.41 |
+
+The plan's filter has tau of 3.93 us, so wait_sel 0 covers it up to 32 MHz and wait_sel 1 at 40 MHz. The filter of 1 nF behind 5 kOhm has tau of 8.26 us and needs wait_sel 2 at 32 MHz. With a smaller R1 the logarithm grows, to 5.0 at R1 of 0.
 
 ### 5.4 Calibration on the model
 
-The cal bench solves the model for the eight codes at the hold level and at 0.3 and 1.5 V, and runs ossra_cal in Icarus against a testbench fractional-N divider that counts the model's VCO periods, for each channel from 2400 to 2483 MHz in 1 MHz steps at fref 32 MHz (model and RTL, `signoff sim signoff/ossra.toml cal --corner CORNER`). A channel fails when its code is not the nearest at the hold level, or cannot reach the channel over 0.3 to 1.5 V. Both codes count as right when the channel lies within one final count of the tie between them, because each count may read a count off. The margin is the least control range left beyond any channel with its calibrated code, and the model's error at code 4 is given beside it (section 4.2).
+The cal bench solves the model for the eight codes at the hold level and at 0.3 and 1.5 V, and runs ossra_cal in Icarus against a testbench fractional-N divider that counts the model's VCO periods, for each channel from 2400 to 2483 MHz in 1 MHz steps at fref 32 MHz (model and RTL, `signoff sim signoff/ossra.toml cal --corner CORNER`). ossra_cal runs at wait_sel 0. A channel fails when it ends with count_error, when its code is not the nearest at the hold level, or when its code cannot reach the channel over 0.3 to 1.5 V. Both codes count as right when the channel lies within one final count of the tie between them, because each count may read a count off. The margin is the least control range left beyond any channel with its calibrated code, and the model's error at code 4 is given beside it (section 4.2).
 
 | Figure                                 | tt     | ss_cold | ss_hot | ff_cold | ff_hot | Limit                 |
 |----------------------------------------|--------|---------|--------|---------|--------|-----------------------|
 | Hold level (V)                         | 1.116  | 1.059   | 1.061  | 1.171   | 1.173  |                       |
 | Channels failed                        | 0      | 0       | 0      | 0       | 0      | none                  |
-| Margin (MHz)                           | 19.9   | 11.9    | 18.5   | 13.2    | 15.1   | at least 5 (own row)  |
+| Margin (MHz)                           | 19.4   | 12.9    | 21.5   | 13.8    | 14.5   | at least 5 (own row)  |
 | Model error at code 4 (MHz)            | +1.8   | +1.5    | +0.7   | +3.5    | +1.0   |                       |
-| Longest calibration (us)               | 59.38  | 59.38   | 59.38  | 59.38   | 59.38  | at most 60 (own row)  |
+| Longest calibration (us)               | 50.38  | 50.38   | 50.38  | 50.38   | 50.38  | at most 60 (own row)  |
 | Codes chosen over the band             | 5 to 2 | 5 to 3  | 4 to 2 | 6 to 3  | 4 to 1 |                       |
 
-The table comes from the cascoded tail and the met4 and met5 coil. The share r = 0.62 gives the largest least margin over the five corners in `make hold-level` (model, r from 0.50 to 0.66 in steps of 0.02, 6 minutes on 4 workers), which ran on the 13-unit tail without the cascode and the met5 coil and was not rerun. That sweep takes the worse of the two codes wherever both count as right, so its margins lie under the cal bench's. It gives 8.4 MHz at ss_cold for r = 0.62, against 4.4 MHz at 0.60 and 7.6 MHz at 0.64 (ff_cold).
+The table comes from the cascoded tail, the met4 and met5 coil and the hardened logic. Against the logic without its split wait, the margins moved by up to 3 MHz (11.9 MHz at ss_cold before), because each calibration now takes a different time and so meets the divider at another phase, and channels near a tie between two codes can end on the other one. The share r = 0.62 gives the largest least margin over the five corners in `make hold-level` (model, r from 0.50 to 0.66 in steps of 0.02, 6 minutes on 4 workers), which ran on the 13-unit tail without the cascode and the met5 coil and was not rerun. That sweep takes the worse of the two codes wherever both count as right, so its margins lie under the cal bench's. It gives 8.4 MHz at ss_cold for r = 0.62, against 4.4 MHz at 0.60 and 7.6 MHz at 0.64 (ff_cold).
 
 ### 5.5 vco_hold
 
-vco_hold is a res_high_po divider whose tap sits on vctrl for good. With `hold` high, stacked long-channel switches tie its two ends to vdd and vss, and with `hold` low both ends float. The table gives its figures behind the plan's loop filter, beside the IP's own 9.9 pF on vctrl, from 0.3 and 1.5 V (schematic, `signoff sim signoff/ossra.toml hold --corner CORNER`).
+vco_hold is a res_high_po divider whose tap sits on vctrl for good. With `hold` high, stacked long-channel switches tie its two ends to vdd and vss, and with `hold` low both ends float. It is drawn in Magic (`layout/vco_hold.tcl`, 28.8 by 41.8 um), with each switch stack drawn as one device whose even strips are the stack's middle node, and `signoff run signoff/vco_hold.toml` ends SIGNOFF PASS with no DRC error, an LVS match and its leakage row at every corner. The table gives its figures behind the plan's loop filter, beside the IP's own 9.9 pF on vctrl, from 0.3 and 1.5 V (extracted, `signoff sim signoff/ossra.toml hold --corner CORNER`).
 
 | Figure                                     | tt     | ss_cold | ss_hot | ff_cold | ff_hot | Limit                |
 |--------------------------------------------|--------|---------|--------|---------|--------|----------------------|
 | Hold level (% of vdd)                      | 62.00  | 61.94   | 62.07  | 61.95   | 62.06  | 61.5 to 62.5 (own row) |
 | Settled within 5 mV after hold rises (us)  | 11.96  | 12.17   | 12.58  | 11.32   | 11.69  | at most 13 (own row) |
 | Divider current while holding (uA)         | 158    | 137     | 127    | 199     | 184    | at most 200 (own row) |
-| Current from vctrl with hold low (nA)      | 0.004  | 0.002   | 0.21   | 0.009   | 0.36   | at most 1 (own row)  |
-| Supply current with hold low (nA)          | 0.006  | 0.005   | 0.022  | 0.009   | 0.12   |                      |
+| Current from vctrl with hold low (nA)      | 0.017  | 0.017   | 0.21   | 0.025   | 0.36   | at most 1 (own row)  |
+| Supply current with hold low (nA)          | 0.016  | 0.014   | 0.031  | 0.020   | 0.13   |                      |
+
+The extraction leaves the level, the settling and the current as the schematic had them, to the digits shown. The leakage at tt and the cold corners reads 2 to 8 times the schematic's, still under 0.03 nA, and the hot corners agree within 2%. Runs of the deck with the devices exchanged one at a time put the difference on the top switch, which the extraction writes as separate 20 um fingers where the schematic has one device of 12 fingers with the same junction areas.
 
 ### 5.6 Logic and its layout
 
-ossra_cal goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, settings in `flow/`). clk_ref is timed at 40 MHz and clk_div 15% faster, the two asynchronous to each other, with a 5% derate. The flow bench times the routed database in OpenSTA at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries on the flow's own extraction (routed, `signoff sim signoff/ossra.toml flow`, 2.4 minutes on 2 threads).
+ossra_cal goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`make flow`, settings in `flow/`). clk_ref is timed at 40 MHz and clk_div 15% faster, with a 5% derate. Paths from clk_ref to clk_div are false, since they end in synchronisers. Paths from clk_div to clk_ref, the count bus and the synchronisers' inputs, have a datapath-only maximum delay of one clk_ref period and no hold check. The flow bench times the routed database in OpenSTA at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries on the flow's own extraction (routed, `signoff sim signoff/ossra.toml flow`, about 4 minutes on 2 threads).
 
 | Figure                                      | Value        | Limit       |
 |---------------------------------------------|--------------|-------------|
-| Cells, fill, decap and tap cells left out   | 690          |             |
-| Cell area                                   | 6545 um2     |             |
+| Cells, fill, decap and tap cells left out   | 864          |             |
+| Cell area                                   | 7990 um2     |             |
 | Route DRC and antenna violations            | 0            | none        |
-| Worst slack, setup or hold, slow            | 0.438 ns     | at least 0  |
-| Worst slack, setup or hold, fast            | 0.101 ns     | at least 0  |
+| Worst slack, setup or hold, slow            | 0.388 ns     | at least 0  |
+| Worst slack, setup or hold, fast            | 0.095 ns     | at least 0  |
+| Worst slack of the count bus, slow          | 23.5 ns      | at least 0  |
 
-The logic bench runs a reset test and 44 directed cases in Icarus against a behavioural VCO of eight frequencies (RTL, `python3 benches/logic.py`). Any x or z on an output at a clk_ref edge from reset counts against it. Each calibrating case checks the order of hold, busy and done, the final code and `out_of_range`, and, where the clocks run normally, the time taken against 60 us at 32 MHz. It ends with 0 failures in 399 checks and no unknown output. The cases cover a channel at every code and between every pair of codes, channels beyond both ends, clk_div stopped before and during a window, clk_div 15% either side of clk_ref, start while busy, reset in mid-calibration, manual mode around a calibration, random clock phases with fixed seeds, and a fractional-N divider.
+The logic bench runs 213 cases in Icarus, a reset test among them, against a behavioural VCO of eight frequencies (RTL, `python3 benches/logic.py`). Any x or z on an output at a clk_ref edge from reset counts against it. Each calibrating case checks the order of hold, busy, done and the two flags, the final code, `out_of_range` and `count_error`, and, where the clocks run normally, the time taken against its setting's stated longest calibration and, at wait_sel 0, 60 us at 32 MHz. It ends with 0 failures in 2128 checks and no unknown output. The cases cover:
+
+- a channel at every code, between every pair of codes and beyond both ends, and an exact tie between codes 3 and 4 (c is kept)
+- each wait_sel, with both waits counted in clk_ref periods
+- clk_div stopped before start, inside a short and a long window, and as the last long count ends, where only the time-out sees it (count_error)
+- clk_div stopped inside each of the five windows for 5.05, 7.3, 32, 128 and 1124 periods and then running again, each followed by a calibration (count_error or the right code, never a wrong code unflagged)
+- clk_div running again around the next calibration's first window, from 8 periods before it to 4 after, after a stop that left the clk_div side mid-count
+- clk_div 15% either side of clk_ref, start while busy, reset in mid-calibration, manual mode around a calibration, random clock phases with fixed seeds, and a fractional-N divider
 
 ### 5.7 Calibration on transistors
 
-Once, outside CI, `make cal-transistors` ran ossra_cal in Icarus through ngspice's d_cosim on the whole circuit at tt, with the extracted core and the schematic buffer, coil and vco_hold. A divide-by-4 of outp is clk_div, and clk_ref runs at the channel over 4 (605.0 and 614.25 MHz), so that the windows and waits keep their periods and a calibration takes about 3.1 us. vctrl carries 20 pF besides the IP's own and starts at 0.3 V. Each channel is one run of `signoff sim sweeps/cal_transistors.toml cal_transistors --corner tt -D channel=MHZ -D periods=2000`, and each took 11 minutes of wall time on one core, the two side by side.
+Outside CI, `make cal-transistors CHANNEL=2457` ran the hardened ossra_cal in Icarus through ngspice's d_cosim on the whole circuit at tt, with the extracted core and vco_hold, the buffer's schematic and the coil's model. A divide-by-4 of outp is clk_div, and clk_ref runs at the channel over 4 (614.25 MHz), so that the windows and waits keep their periods and a calibration takes about 2.6 us. ossra_cal runs at wait_sel 0. vctrl carries 20 pF besides the IP's own and starts at 0.3 V. The run is one `signoff sim sweeps/cal_transistors.toml cal_transistors --corner tt -D channel=2457 -D periods=2000` and took 16.8 minutes of wall time on one core, beside a whole `signoff run signoff/ossra.toml`. The 2420 MHz channel was not rerun on this logic, and the second column gives the run of the earlier logic at 2457 MHz, made before the split wait, count_error, the cascoded tail and the met4 and met5 coil.
 
-| Figure                                      | 2420 MHz        | 2457 MHz          |
-|---------------------------------------------|-----------------|-------------------|
-| Codes from start                            | 4, 2, 3, 4      | 4, 2, 3, 2, 3     |
-| Final code, transistors                     | 4               | 3                 |
-| Final code, cal bench at tt (model)         | 4               | 3                 |
-| Time to done (clk_ref periods)              | 1898.5          | 1898.5            |
-| vctrl within 5 mV of the hold level (ns)    | 430             | 429               |
-| Band change settled within 1 MHz, worst (ns) | 9.1            | 8.9               |
+| Figure                                       | 2457 MHz, this logic | 2457 MHz, earlier logic |
+|----------------------------------------------|----------------------|-------------------------|
+| Codes from start                             | 4, 2, 3, 2, 3        | 4, 2, 3, 2, 3           |
+| Short counts at codes 4, 2 and 3             | 126, 130, 128        |                         |
+| Long counts at codes 3 and 2                 | 514, 521             |                         |
+| Final code, transistors                      | 3                    | 3                       |
+| Final code, cal bench at tt (model)          | 3                    | 3                       |
+| count_error                                  | 0                    | (no such output)        |
+| Time to done (clk_ref periods)               | 1610.5               | 1898.5                  |
+| vctrl within 5 mV of the hold level (ns)     | 431                  | 429                     |
+| Band change settled within 1 MHz, worst (ns) | 6.1                  | 8.9                     |
 
-The band change settles in 9.1 ns at worst, 0.29 periods at 32 MHz, against BAND_WAIT of 16 periods. Where b2 switches, the frequency steps within about 4 ns and then creeps about 1.4 MHz over 20 ns. At the hold level the transistors run 0.06 to 0.07% under the model at codes 2, 3 and 4 (2419.5 against 2421.0 MHz at code 4). When hold falls, the switches' charge steps vctrl down by 21 to 22 mV on the 30 pF of this run, which moves the tank about 1.5 MHz up. Behind the plan's loop filter, where C1 takes its share, the step is about 3 mV.
+The short count at code 3 read exactly 128, so the search kept code 2 as c, and the long windows then chose code 3 by its smaller distance (2 counts against 9). The band change settles in 6.1 ns at worst, 0.2 periods at 32 MHz, against BAND_WAIT of 16 periods. At the hold level the transistors run 0.08% under the model at codes 2 and 3 (2463.0 against 2464.9 MHz at code 3). When hold falls, the switches' charge steps vctrl down by 22 mV on the 30 pF of this run, which moves the tank about 1.5 MHz up. Behind the plan's loop filter, where C1 takes its share, the step is about 3 mV.
 
-![ossra_cal on transistors: band code, tank frequency and vctrl against time for two channels at tt](figures/cal_transistors.png)
+![ossra_cal on transistors: band code, tank frequency and vctrl against time at 2457 MHz, tt](figures/cal_transistors.png)
 
-The plot is made by `make cal-transistors` (`doc/figures/cal_transistors.py`) from the two runs, which together took 11 minutes of wall time.
+The plot is made by `make cal-transistors CHANNEL=2457` (`doc/figures/cal_transistors.py`) from that run.
 
 ## 6 Coil
 
@@ -330,7 +373,7 @@ The plot is made by `make coil` (`python3 -m ossra.sizer --write circuit/coil.sp
 
 ## 7 Area
 
-The four core blocks are drawn by the Magic scripts in `layout/`. Each passes Magic's rules and the kit's KLayout deck with no error and matches its schematic in netgen. The areas are signoff's `CELL.area_um2` from `signoff run signoff/BLOCK.toml` (extracted, from the drawn layout). The buffer is not drawn, and the coil's area is its outer size squared from the sizer (model).
+The five core blocks are drawn by the Magic scripts in `layout/`. Each passes Magic's rules and the kit's KLayout deck with no error and matches its schematic in netgen. The areas are signoff's `CELL.area_um2` from `signoff run signoff/BLOCK.toml` (extracted, from the drawn layout). The buffer is not drawn, and the coil's area is its outer size squared from the sizer (model).
 
 | Block        | Area          | Source                                 |
 |--------------|---------------|----------------------------------------|
@@ -338,7 +381,8 @@ The four core blocks are drawn by the Magic scripts in `layout/`. Each passes Ma
 | vco_varactor | 6927 um2      | `signoff run signoff/vco_varactor.toml`|
 | vco_bank     | 6412 um2      | `signoff run signoff/vco_bank.toml`    |
 | vco_tail     | 15178 um2     | `signoff run signoff/vco_tail.toml`    |
-| core         | 0.031 mm2     | sum of the four                        |
+| vco_hold     | 1205 um2      | `signoff run signoff/vco_hold.toml`    |
+| core         | 0.032 mm2     | sum of the five                        |
 | coil         | 0.058 mm2     | model (sizer), 241 um outer size       |
 | ossra_cal    | 6545 um2 of cells | routed, `signoff sim signoff/ossra.toml flow` |
 
@@ -351,6 +395,10 @@ The pictures below are made by `make layout-pictures` (`doc/figures/layout.py`, 
 | vco_bank | vco_tail |
 |----------|----------|
 | ![vco_bank](figures/layout_vco_bank.png) | ![vco_tail](figures/layout_vco_tail.png) |
+
+| vco_hold |
+|----------|
+| ![vco_hold](figures/layout_vco_hold.png) |
 
 ## 8 Operating point at ss_cold
 
@@ -372,4 +420,5 @@ At ss_cold the tail stack is in triode at this point, with 23 mV across it, and 
 - The buffer is not drawn, and the coil and the wiring between blocks are estimates, so the whole-circuit figures are those of the extracted core with a schematic buffer. The extraction counts some capacitance twice (MIM plates under metal 4, shared varactor junctions), which puts the frequency lower than silicon's would be.
 - The corner crossings (ss with passives low, ff with passives high, ff hot at 1.71 V) and the mismatch samples at ss_hot ran once outside CI with `make crossings` on the cascoded tail and the met4 and met5 coil, and every row holds there on the extracted core (`doc/design_review.rst`, section 4). The model, noise, pushing and step benches were not run at the crossings.
 - The phase-noise figures are estimates, as stated in section 1.
-- CI judges the calibration on the model and the RTL. Its run on transistors (section 5.7) covers two channels at tt with scaled clocks, once, outside CI. That run was made on the tail without its cascode and the met5 coil, and was not repeated. vco_hold is not drawn, and the hold bench runs its schematic.
+- CI judges the calibration on the model and the RTL. Its run on transistors (section 5.7) covers one channel at tt with scaled clocks on this logic, once, outside CI, and the second channel was run only on the earlier logic and tail.
+- `make hold-level`, which chose r = 0.62, ran on the tail without its cascode and the met5 coil and was not rerun.

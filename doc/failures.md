@@ -131,3 +131,11 @@ The osc bench finds Mtail and the cascode by the nets on their diffusions. The m
 ## 32 Coil fault no longer caught on the stack
 
 The planted coil fault wrote met4 for met5. On the met4 and met5 stack the same slip turns only one of the two parallel layers into met4, which raises the loss by about a third, and `phase_noise` still held at every corner (-111.4 dBc/Hz at worst, `signoff run signoff/ossra.toml`). Leaving the met5 resistors out instead raised the loss 2.6 times, and the model then did not settle at ss_cold and ss_hot, because the core's conductance barely exceeds the loss there, so the row was unmeasured rather than failed. The fault is now a slip of the length: each half of the coil's resistance written over the whole spiral, which doubles the loss and reads -106.2 dBc/Hz at ss_hot (`signoff sim` of noise at every corner on a patched copy).
+
+## 33 One toggling bit read as a missing divider
+
+The first activity check synchronised a single flop that toggled on each clk_div edge, and flagged three reference edges in a row without a change. In the logic bench a channel at 2394 MHz ended with count_error while clk_div ran (`python3 benches/logic.py`, case wait_sel_0). There clk_div ran within 0.5% of clk_ref, and the fractional-N divider's alternation of N and N + 1 put two edges in one reference period and none in the next, so the toggle read the same for three edges. The toggle became a two-bit Gray count, whose synchronised value changes in any period with one or two edges. A running divider under 2 reference periods then leaves at most one edge without a change.
+
+## 34 Cal bench's reset without an edge
+
+With the activity count, every channel of the cal bench at tt ended with count_error in the first window (`signoff sim signoff/ossra.toml cal --corner tt`). The testbench held rst_n low from time zero by its declaration, so Icarus saw no falling edge, and since clk_div only starts after reset in that testbench, the clk_div side's flops were never reset and the Gray count stayed unknown. The testbench and the transistor run's wrapper now drive rst_n low from unknown at 1 ps. In silicon the flops' resets are level sensitive, and the logic bench's reset test, which starts from unknown, already passed.
