@@ -446,7 +446,7 @@ module logic_tb;
         // window's count ends, where only the time-out can see it
         calibrate_stopped("stopped_before", -1);
         calibrate_stopped("stopped_short_window", HOLD_COARSE + SHORT_WINDOW / 2);
-        calibrate_stopped("stopped_long_window", HOLD_WAIT + 3 * (SHORT_WINDOW + 32) + LONG_WINDOW / 2);
+        calibrate_stopped("stopped_long_window", HOLD_COARSE + 3 * (SHORT_WINDOW + 16) + LONG_WINDOW / 2);
         calibrate("after_stopped", CHANNEL_MHZ);
 
         open_case("stopped_at_last_count_end");

@@ -296,7 +296,7 @@ Each block was timed on its own in the whole circuit with a 100 ns steady osc ru
 
 The merged netlists and Magic's give the same frequency in that run (2439.584 MHz). The whole ``.ci/run`` on a clean clone, with the layouts, their extraction, pytest and all five sign-off configurations, took 954 s and 106 CPU-minutes on 8 cores, against the budget of 30 minutes and 120 CPU-minutes. With the model and noise benches and their fault added (section 5) it took 897 s and 98 CPU-minutes. Clean-clone runs of the earlier commits on this machine spread from 99 to 106 CPU-minutes, so the new benches' cost, about 10 CPU-minutes when run alone with ``signoff sim``, cannot be read from the difference. The schematic of the same design runs at 2620.6 MHz, because the coil is sized for the drawn wiring (failure note 16).
 
-With the cascoded tail (126 pfet fingers extracted, 11 devices after the merge) and the calibration's benches, the whole ``.ci/run`` on a clean clone took 953 s and 96.2 CPU-minutes on 8 cores. The longest bench points were bands at ss_cold (201 s), osc (186 to 201 s a corner), pushing at ss_cold and ff_cold (172 and 173 s, with the gate settled to 0.05 mV in up to four runs a supply) and the flow (236 s).
+With the cascoded tail (126 pfet fingers extracted, 11 devices after the merge) and the calibration's benches, the whole ``.ci/run`` on a clean clone took 953 s and 96.2 CPU-minutes on 8 cores. The longest bench points were bands at ss_cold (201 s), osc (186 to 201 s a corner), pushing at ss_cold and ff_cold (172 and 173 s, with the gate settled to 0.05 mV in up to four runs a supply) and the flow (236 s). With the hardened calibration, its two new logic faults and vco_hold drawn with its own configuration, it took 971 s and 90.0 CPU-minutes (87.8 user, 2.2 system). The flow took 192 s and the logic bench 9 s.
 
 4 Corner crossings
 ==================

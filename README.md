@@ -76,7 +76,7 @@ The project's own rows are met at every corner, on the same runs:
 | Supply step, 20 to 60 ns after (stretch)     | at most 20 MHz/V    | 9.4 MHz/V, ss_cold, met    |
 | Calibration margin, least reach left         | at least 5 MHz      | 12.9 MHz, ss_cold          |
 | Calibration time at 32 MHz, wait_sel 0       | at most 60 us       | 50.38 us                   |
-| Hold settled within 5 mV, plan's loop filter | at most 13 us       | 12.58 us, ss_hot           |
+| Hold settled within 5 mV, bench's loop filter | at most 13 us       | 12.58 us, ss_hot           |
 | Hold level                                   | 61.5 to 62.5% of vdd | 61.94 to 62.07%           |
 | Hold divider current                         | at most 200 uA      | 198.8 uA, ff_cold          |
 | vctrl leakage with hold low                  | at most 1 nA        | 0.36 nA, ff_hot            |

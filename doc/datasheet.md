@@ -264,7 +264,7 @@ The long windows need vctrl within 5 mV of the hold level. With a loop filter of
 
 t = tau ln(R_th dV / ((R1 + R_th) 5 mV)),   tau = (R1 + R_th) C1 + R_th (C2 + 9.9 pF)
 
-where dV is the largest step from the loop's last vctrl to the hold level. R_th is r (1 - r) vdd over the holding current, 2.2 kOhm at ff_cold to 3.2 kOhm at ss_hot. With the plan's filter (R1 16 kOhm, C1 200 pF, C2 20 pF) and dV of 0.76 V (from 0.3 V at ss_hot) the expression gives 12.7 us against the hold bench's 12.58 us, and for 1 nF behind 5 kOhm it gives 33.9 us against 33.56 us from a copy of the hold deck with that filter, run once outside CI at ss_hot on the extracted vco_hold (`signoff sim`, 80 us transient). A setting covers a filter when its wait in us is at least t. The table gives the largest tau that each setting covers, with R_th of 3.2 kOhm and dV of 0.76 V at ss_hot, the slowest corner, for two values of R1.
+where dV is the largest step from the loop's last vctrl to the hold level. R_th is r (1 - r) vdd over the holding current, 2.2 kOhm at ff_cold to 3.2 kOhm at ss_hot. With the hold bench's filter (R1 16 kOhm, C1 200 pF, C2 20 pF) and dV of 0.76 V (from 0.3 V at ss_hot) the expression gives 12.7 us against the hold bench's 12.58 us, and for 1 nF behind 5 kOhm it gives 33.9 us against 33.56 us from a copy of the hold deck with that filter, run once outside CI at ss_hot on the extracted vco_hold (`signoff sim`, 80 us transient). A setting covers a filter when its wait in us is at least t. The table gives the largest tau that each setting covers, with R_th of 3.2 kOhm and dV of 0.76 V at ss_hot, the slowest corner, for two values of R1.
 
 | wait_sel | R1 16 kOhm, 16 MHz (us) | 32 MHz (us) | 40 MHz (us) | R1 5 kOhm, 16 MHz (us) | 32 MHz (us) | 40 MHz (us) |
 |---|---|---|---|---|---|---|
@@ -273,7 +273,7 @@ where dV is the largest step from the loop's last vctrl to the hold level. R_th 
 | 2 | 32.26 | 16.13 | 12.90 | 25.51 | 12.75 | 10.20 |
 | 3 | 64.51 | 32.26 | 25.80 | 51.02 | 25.51 | 20.41 |
 
-The plan's filter has tau of 3.93 us, so wait_sel 0 covers it up to 32 MHz and wait_sel 1 at 40 MHz. The filter of 1 nF behind 5 kOhm has tau of 8.26 us and needs wait_sel 2 at 32 MHz. With a smaller R1 the logarithm grows, to 5.0 at R1 of 0.
+The hold bench's filter has tau of 3.93 us, so wait_sel 0 covers it up to 32 MHz and wait_sel 1 at 40 MHz. The filter of 1 nF behind 5 kOhm has tau of 8.26 us and needs wait_sel 2 at 32 MHz. With a smaller R1 the logarithm grows, to 5.0 at R1 of 0.
 
 ### 5.4 Calibration on the model
 
@@ -292,7 +292,7 @@ The table comes from the cascoded tail, the met4 and met5 coil and the hardened 
 
 ### 5.5 vco_hold
 
-vco_hold is a res_high_po divider whose tap sits on vctrl for good. With `hold` high, stacked long-channel switches tie its two ends to vdd and vss, and with `hold` low both ends float. It is drawn in Magic (`layout/vco_hold.tcl`, 28.8 by 41.8 um), with each switch stack drawn as one device whose even strips are the stack's middle node, and `signoff run signoff/vco_hold.toml` ends SIGNOFF PASS with no DRC error, an LVS match and its leakage row at every corner. The table gives its figures behind the plan's loop filter, beside the IP's own 9.9 pF on vctrl, from 0.3 and 1.5 V (extracted, `signoff sim signoff/ossra.toml hold --corner CORNER`).
+vco_hold is a res_high_po divider whose tap sits on vctrl for good. With `hold` high, stacked long-channel switches tie its two ends to vdd and vss, and with `hold` low both ends float. It is drawn in Magic (`layout/vco_hold.tcl`, 28.8 by 41.8 um), with each switch stack drawn as one device whose even strips are the stack's middle node, and `signoff run signoff/vco_hold.toml` ends SIGNOFF PASS with no DRC error, an LVS match and its leakage row at every corner. The table gives its figures behind the hold bench's loop filter, beside the IP's own 9.9 pF on vctrl, from 0.3 and 1.5 V (extracted, `signoff sim signoff/ossra.toml hold --corner CORNER`).
 
 | Figure                                     | tt     | ss_cold | ss_hot | ff_cold | ff_hot | Limit                |
 |--------------------------------------------|--------|---------|--------|---------|--------|----------------------|
@@ -342,7 +342,7 @@ Outside CI, `make cal-transistors CHANNEL=2457` ran the hardened ossra_cal in Ic
 | vctrl within 5 mV of the hold level (ns)     | 431                  | 429                     |
 | Band change settled within 1 MHz, worst (ns) | 6.1                  | 8.9                     |
 
-The short count at code 3 read exactly 128, so the search kept code 2 as c, and the long windows then chose code 3 by its smaller distance (2 counts against 9). The band change settles in 6.1 ns at worst, 0.2 periods at 32 MHz, against BAND_WAIT of 16 periods. At the hold level the transistors run 0.08% under the model at codes 2 and 3 (2463.0 against 2464.9 MHz at code 3). When hold falls, the switches' charge steps vctrl down by 22 mV on the 30 pF of this run, which moves the tank about 1.5 MHz up. Behind the plan's loop filter, where C1 takes its share, the step is about 3 mV.
+The short count at code 3 read exactly 128, so the search kept code 2 as c, and the long windows then chose code 3 by its smaller distance (2 counts against 9). The band change settles in 6.1 ns at worst, 0.2 periods at 32 MHz, against BAND_WAIT of 16 periods. At the hold level the transistors run 0.08% under the model at codes 2 and 3 (2463.0 against 2464.9 MHz at code 3). When hold falls, the switches' charge steps vctrl down by 22 mV on the 30 pF of this run, which moves the tank about 1.5 MHz up. Behind the hold bench's loop filter, where C1 takes its share, the step is about 3 mV.
 
 ![ossra_cal on transistors: band code, tank frequency and vctrl against time at 2457 MHz, tt](figures/cal_transistors.png)
 
