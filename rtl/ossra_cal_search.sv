@@ -102,6 +102,10 @@ module ossra_cal_search #(
     logic                  bracketed;
     logic                  top_beyond;
     logic                  top_bracketed;
+    logic                  ending;
+    logic                  trusted;
+    logic [2:0]            end_code;
+    logic                  end_beyond;
 
     always_comb
         case (wait_sel)
@@ -139,6 +143,13 @@ module ossra_cal_search #(
     assign bracketed       = count_low >= LOW_BOUND && count_high <= HIGH_BOUND;
     assign top_beyond      = count > LONG_COUNT;
     assign top_bracketed   = count >= LOW_BOUND;
+
+    // The calibration ends on a failed window, on the second long window, or
+    // on the first when the search ended at code 7.
+    assign ending     = measured && (failed || phase == NEAR_SECOND || (phase == NEAR_FIRST && found == 3'd7));
+    assign trusted    = !failed && (phase == NEAR_FIRST ? top_bracketed || top_beyond : bracketed || beyond);
+    assign end_code   = phase == NEAR_FIRST ? 3'd7 : chosen;
+    assign end_beyond = phase == NEAR_FIRST ? top_beyond : beyond;
 
     assign measure     = state == SETTLE && ready;
     assign long_window = phase != SEARCH;
@@ -194,14 +205,20 @@ module ossra_cal_search #(
                         else if (wait_left != '0)  wait_left <= wait_left - 1'b1;
 
                     MEASURE:
-                        if (measured && failed) begin
-                            // a window without a count: back to the last calibrated code
-                            code        <= calibrated;
-                            count_error <= 1'b1;
-                            hold        <= 1'b0;
-                            busy        <= 1'b0;
-                            done        <= 1'b1;
-                            state       <= IDLE;
+                        if (ending) begin
+                            if (trusted) begin
+                                calibrated   <= end_code;
+                                code         <= end_code;
+                                out_of_range <= end_beyond;
+                            end else begin
+                                // no count to trust: back to the last calibrated code
+                                code        <= calibrated;
+                                count_error <= 1'b1;
+                            end
+                            hold  <= 1'b0;
+                            busy  <= 1'b0;
+                            done  <= 1'b1;
+                            state <= IDLE;
                         end else if (measured) begin
                             case (phase)
                                 SEARCH: begin
@@ -218,41 +235,12 @@ module ossra_cal_search #(
                                     state <= SETTLE;
                                 end
 
-                                NEAR_FIRST: begin
-                                    first_count <= count;
-                                    if (found == 3'd7) begin
-                                        if (top_bracketed || top_beyond) begin
-                                            calibrated   <= 3'd7;
-                                            out_of_range <= top_beyond;
-                                        end else begin
-                                            code        <= calibrated;
-                                            count_error <= 1'b1;
-                                        end
-                                        hold  <= 1'b0;
-                                        busy  <= 1'b0;
-                                        done  <= 1'b1;
-                                        state <= IDLE;
-                                    end else begin
-                                        code      <= second_at_found ? found + 3'd1 : found;
-                                        phase     <= NEAR_SECOND;
-                                        wait_left <= BAND_LOAD;
-                                        state     <= SETTLE;
-                                    end
-                                end
-
                                 default: begin
-                                    if (bracketed || beyond) begin
-                                        calibrated   <= chosen;
-                                        code         <= chosen;
-                                        out_of_range <= beyond;
-                                    end else begin
-                                        code        <= calibrated;
-                                        count_error <= 1'b1;
-                                    end
-                                    hold  <= 1'b0;
-                                    busy  <= 1'b0;
-                                    done  <= 1'b1;
-                                    state <= IDLE;
+                                    first_count <= count;
+                                    code        <= second_at_found ? found + 3'd1 : found;
+                                    phase       <= NEAR_SECOND;
+                                    wait_left   <= BAND_LOAD;
+                                    state       <= SETTLE;
                                 end
                             endcase
                         end

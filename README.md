@@ -52,8 +52,8 @@ The figures below come from `signoff run signoff/ossra.toml` at the five corners
 | Calibration logic, directed cases     | no failure               | 0 failures, 2128 checks          | logic                       | RTL       |
 | Calibration logic, outputs from reset | no x or z                | 0                                | logic                       | RTL       |
 | Calibration logic, routing            | no violation             | 0                                | flow                        | routed    |
-| Calibration logic, slack at slow      | at least 0 ns            | 0.388 ns                         | flow                        | routed    |
-| Calibration logic, slack at fast      | at least 0 ns            | 0.095 ns                         | flow                        | routed    |
+| Calibration logic, slack at slow      | at least 0 ns            | 0.362 ns                         | flow                        | routed    |
+| Calibration logic, slack at fast      | at least 0 ns            | 0.099 ns                         | flow                        | routed    |
 
 The project's own rows are met at every corner, on the same runs:
 
@@ -81,7 +81,7 @@ The project's own rows are met at every corner, on the same runs:
 | Hold divider current                         | at most 200 uA      | 198.8 uA, ff_cold          |
 | vctrl leakage with hold low                  | at most 1 nA        | 0.36 nA, ff_hot            |
 
-The buffer draws 19 to 28 uA with en low, and the whole IP 216 to 320 uA, most of it Mref's 100 uA and the set band bits' bias resistors (osc, standby operating point). Each drawn block's configuration (`signoff/vco_pair.toml`, `vco_varactor.toml`, `vco_bank.toml`, `vco_tail.toml`, `vco_hold.toml`) ends SIGNOFF PASS with zero DRC errors, an LVS match and its row at every corner. The core takes 0.032 mm2, and ossra_cal 864 cells in 7990 um2 of sky130_fd_sc_hd (flow). Outside CI, `make cal-transistors CHANNEL=2457` ran the hardened ossra_cal through ngspice's d_cosim on the extracted core and vco_hold at tt with scaled clocks. It ended on code 3 with no count_error, the cal bench's code, in 1610.5 reference periods, with band changes settled within 6.1 ns (datasheet section 5.7). The 2420 MHz channel was run only on the earlier logic, before the tail's cascode and the met4 and met5 coil. `doc/design_review.rst` has the review's cases, the layout and its run time, and the corner crossings.
+The buffer draws 19 to 28 uA with en low, and the whole IP 216 to 320 uA, most of it Mref's 100 uA and the set band bits' bias resistors (osc, standby operating point). Each drawn block's configuration (`signoff/vco_pair.toml`, `vco_varactor.toml`, `vco_bank.toml`, `vco_tail.toml`, `vco_hold.toml`) ends SIGNOFF PASS with zero DRC errors, an LVS match and its row at every corner. The core takes 0.032 mm2, and ossra_cal 880 cells in 8089 um2 of sky130_fd_sc_hd (flow). Outside CI, `make cal-transistors CHANNEL=2457` ran the hardened ossra_cal through ngspice's d_cosim on the extracted core and vco_hold at tt with scaled clocks. It ended on code 3 with no count_error, the cal bench's code, in 1610.5 reference periods, with band changes settled within 6.1 ns (datasheet section 5.7). The 2420 MHz channel was run only on the earlier logic, before the tail's cascode and the met4 and met5 coil. `doc/design_review.rst` has the review's cases, the layout and its run time, and the corner crossings.
 
 ## 3 Running it
 

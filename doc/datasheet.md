@@ -310,11 +310,11 @@ ossra_cal goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd (`make f
 
 | Figure                                      | Value        | Limit       |
 |---------------------------------------------|--------------|-------------|
-| Cells, fill, decap and tap cells left out   | 864          |             |
-| Cell area                                   | 7990 um2     |             |
+| Cells, fill, decap and tap cells left out   | 880          |             |
+| Cell area                                   | 8089 um2     |             |
 | Route DRC and antenna violations            | 0            | none        |
-| Worst slack, setup or hold, slow            | 0.388 ns     | at least 0  |
-| Worst slack, setup or hold, fast            | 0.095 ns     | at least 0  |
+| Worst slack, setup or hold, slow            | 0.362 ns     | at least 0  |
+| Worst slack, setup or hold, fast            | 0.099 ns     | at least 0  |
 | Worst slack of the count bus, slow          | 23.5 ns      | at least 0  |
 
 The logic bench runs 213 cases in Icarus, a reset test among them, against a behavioural VCO of eight frequencies (RTL, `python3 benches/logic.py`). Any x or z on an output at a clk_ref edge from reset counts against it. Each calibrating case checks the order of hold, busy, done and the two flags, the final code, `out_of_range` and `count_error`, and, where the clocks run normally, the time taken against its setting's stated longest calibration and, at wait_sel 0, 60 us at 32 MHz. It ends with 0 failures in 2128 checks and no unknown output. The cases cover:
@@ -384,7 +384,7 @@ The five core blocks are drawn by the Magic scripts in `layout/`. Each passes Ma
 | vco_hold     | 1205 um2      | `signoff run signoff/vco_hold.toml`    |
 | core         | 0.032 mm2     | sum of the five                        |
 | coil         | 0.058 mm2     | model (sizer), 241 um outer size       |
-| ossra_cal    | 6545 um2 of cells | routed, `signoff sim signoff/ossra.toml flow` |
+| ossra_cal    | 8089 um2 of cells | routed, `signoff sim signoff/ossra.toml flow` |
 
 The pictures below are made by `make layout-pictures` (`doc/figures/layout.py`, KLayout with the kit's layer colours) from the GDS files that `make layout` writes.
 
