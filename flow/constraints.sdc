@@ -15,12 +15,12 @@ create_clock -name clk_ref -period $ref_period [get_ports clk_ref]
 create_clock -name clk_div -period $div_period [get_ports clk_div]
 set_clock_uncertainty 0.2 [all_clocks]
 
-# clk_ref reaches the clk_div side only through the enable's synchroniser and
-# the reset synchroniser's release, so those paths are false. Back the other way the acknowledge and
-# the activity count cross through synchronisers, and the count bus is read
-# only once the acknowledge has fallen. The bus is still given one clk_ref
-# period, datapath only, so that its bits arrive together; the same bound
-# on the synchronisers' inputs costs nothing.
+# clk_ref reaches the clk_div side only through the enable's synchroniser
+# and the reset synchroniser's release, so those paths are false. The other
+# way, the acknowledge and the activity count cross through synchronisers,
+# and the count bus is read only once the acknowledge has fallen. The bus is
+# still given one clk_ref period, datapath only, so that its bits arrive
+# together. The same bound on the synchronisers' inputs costs nothing.
 set_false_path -from [get_clocks clk_ref] -to [get_clocks clk_div]
 set_max_delay -ignore_clock_latency -from [get_clocks clk_div] -to [get_clocks clk_ref] $ref_period
 set_false_path -hold -from [get_clocks clk_div] -to [get_clocks clk_ref]
