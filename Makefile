@@ -36,10 +36,15 @@ build/layout/%.gds: layout/%.tcl layout/common/draw.tcl
 	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
-# Whole-circuit runs take each block's own netlist, made from Magic's with the fingers of
-# each device merged, and its tank and tail gate nodes must keep Magic's capacitance.
+# The assembly places the leaves' GDS and writes its LEF beside its own.
+LEAVES := $(filter-out ossra_core,$(BLOCKS))
+build/layout/ossra_core.gds: $(LEAVES:%=build/layout/%.gds)
+
+# Every run takes each block's own netlist, made from Magic's with the fingers of each device
+# merged, and its tank and tail gate nodes must keep Magic's capacitance. The model's reading
+# of the assembly's wiring is checked against an AC run of the flat core and its leaves.
 extract: $(BLOCKS:%=build/merged/%.spice)
-	$(PYTHON) -m ossra.capcheck $(BLOCKS)
+	$(PYTHON) -m ossra.capcheck --wiring $(BLOCKS)
 
 build/merged/%.spice: build/layout/%.gds signoff/%.toml
 	@mkdir -p build/merged

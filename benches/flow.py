@@ -131,6 +131,13 @@ def main():
             # cells and area_um2 count every cell but fill, decap and tap cells; antenna diodes count
             figures["cells"], figures["area_um2"] = flowreport.cell_usage(text)
 
+    # abstract views, written by the flow's generate_abstract step
+    results = WORK / "results" / STAGE
+    liberties = {corner: flowreport.read_text(results / f"ossra_cal_{corner}.lib") for corner in CORNERS}
+    width, height, pins = flowreport.abstract_views(flowreport.read_text(results / "ossra_cal.lef"), liberties, "ossra_cal")
+    print(f"# abstract: LEF {width:.3f} x {height:.3f} um with {pins} pins, Liberty at {' and '.join(CORNERS)} with the same pins")
+    figures["abstract_pins"] = pins
+
     print(f"# route: {drc} DRC and {antenna} antenna violations")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

@@ -232,7 +232,7 @@ The device table was made before the tail got its cascode and was not rerun. Wit
 3 Layout and run time
 =====================
 
-The five core blocks are drawn by the scripts in ``layout/`` from the kit's device generators. Each passes Magic's full rules and the kit's KLayout deck with no error and matches its schematic in netgen, in ``signoff run signoff/BLOCK.toml``. The areas below are signoff's ``CELL.area_um2``.
+The six core blocks are drawn by the scripts in ``layout/`` from the kit's device generators, and ``layout/ossra_core.tcl`` assembles them. Each passes Magic's full rules and the kit's KLayout deck with no error and matches its schematic in netgen, in ``signoff run signoff/BLOCK.toml``. The areas below are signoff's ``CELL.area_um2``.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +244,7 @@ The five core blocks are drawn by the scripts in ``layout/`` from the kit's devi
    * - vco_pair
      - 2240 um2
      - each pair interdigitated about one centroid with dummies at the ends; tp and tn wiring within 0.26 fF
-     - ``pair_start_margin``, 5.0 at ss_cold
+     - ``pair_start_margin``, 5.4 at ss_cold
    * - vco_varactor
      - 6927 um2
      - the two varactors mirrored about the tank's axis
@@ -261,8 +261,16 @@ The five core blocks are drawn by the scripts in ``layout/`` from the kit's devi
      - 1205 um2
      - each switch stack drawn as one device, the middle node on its even strips; the two resistors side by side, their vctrl heads joined
      - ``hold_leakage``, at most 0.36 nA (ff_hot)
+   * - vco_buffer
+     - 1028 um2
+     - the tp and tn sides mirrored about the tank's axis, the standby inverter on it; each side's resistor outermost, the coupling MIM over its lower end, the three stages side by side
+     - ``buffer_alone_swing``, at least 1822 mV (ss_hot)
+   * - ossra_core
+     - 69132 um2
+     - the pair, varactor, bank and buffer on one axis under the coil pins; the tank rails one mirrored pair on met5 from the pins to the top of the bank, whose met4 rails feed the buffer
+     - ``core_tank_swing``, at least 1063 mV 120 ns after enable from rest (ss_hot)
 
-The core takes 0.032 mm2 against the plan's 0.04 mm2, of which the cascoded tail takes 15178 um2 (10136 um2 before the cascode). The coil, a lumped model, would take 0.058 mm2 (241 um outer size).
+The six blocks take 0.033 mm2 against the plan's 0.04 mm2, of which the cascoded tail takes 15178 um2 (10136 um2 before the cascode), and the assembled macro 0.069 mm2, 184.5 by 374.7 um. The rest is the channel that keeps the tank rails clear of the other blocks' metal and the tail's turned footprint beside the tall bank. The coil, a lumped model, would take 0.056 mm2 (236 um outer size).
 
 Each block was timed on its own in the whole circuit with a 100 ns steady osc run at tt (the osc bench's measured deck, run alone in ngspice on an idle machine), with the other blocks as schematics. The first column uses Magic's netlist as written, with one device a finger, for all four blocks together.
 
@@ -298,10 +306,12 @@ The merged netlists and Magic's give the same frequency in that run (2439.584 MH
 
 With the cascoded tail (126 pfet fingers extracted, 11 devices after the merge) and the calibration's benches, the whole ``.ci/run`` on a clean clone took 953 s and 96.2 CPU-minutes on 8 cores. The longest bench points were bands at ss_cold (201 s), osc (186 to 201 s a corner), pushing at ss_cold and ff_cold (172 and 173 s, with the gate settled to 0.05 mV in up to four runs a supply) and the flow (236 s). With the hardened calibration, its two new logic faults and vco_hold drawn with its own configuration, it took 971 s and 90.0 CPU-minutes (87.8 user, 2.2 system). The flow took 192 s and the logic bench 9 s.
 
+On the assembled macro, one whole osc run at tt, run alone on an otherwise idle machine with ``signoff sim signoff/ossra.toml osc --corner tt``, took 64.8 s on the flat extraction (83 devices after the merge, 409 wiring capacitors) against 77.3 s on the blocks' own extractions with no wiring between them, a ratio of 0.84, so the whole-circuit runs cost no more than before. The two runs read 2446.5 and 2485.4 MHz.
+
 4 Corner crossings
 ==================
 
-The crossings ran once outside CI with ``make crossings``, which calls ``signoff sim sweeps/crossings.toml varactor bank tail coil pair osc bands --corner CROSSING`` for each crossing, first with ``--schematic`` and then on the extracted core, and ``signoff sim signoff/ossra.toml msb --corner ss_hot --samples 10`` for the mismatch samples. The crossings are ss at -40 C and 1.71 V with res and cap low (A), ff at 105 C and 1.71 V with res and cap high (B), and ff at 105 C and 1.71 V with typical passives (C). Code 4 runs at 0.9 V. The schematic runs use the coil sized for the extracted core, so their frequencies lie about 7% above the extraction's. The tail stack's V_SD is the osc bench's.
+The crossings ran once outside CI with ``make crossings``, which calls ``signoff sim sweeps/crossings.toml varactor bank tail coil pair osc bands --corner CROSSING`` for each crossing, first with ``--schematic`` and then on the extracted core, and ``signoff sim signoff/ossra.toml msb --corner ss_hot --samples 10`` for the mismatch samples. The crossings are ss at -40 C and 1.71 V with res and cap low (A), ff at 105 C and 1.71 V with res and cap high (B), and ff at 105 C and 1.71 V with typical passives (C). Code 4 runs at 0.9 V. The schematic runs use the coil sized for the assembled macro, so their frequencies lie about 9.5% above the extraction's. The tail stack's V_SD is the osc bench's.
 
 .. list-table::
    :header-rows: 1
@@ -314,61 +324,61 @@ The crossings ran once outside CI with ``make crossings``, which calls ``signoff
      - C, schematic
      - C, extracted
    * - osc frequency, code 4 (MHz)
-     - 2661.7
-     - 2473.9
-     - 2567.5
+     - 2708.6
+     - 2472.1
+     - 2611.9
      - 2394.5
-     - 2593.3
-     - 2419.1
+     - 2638.3
+     - 2420.1
    * - bands lowest, highest (MHz)
-     - 2496.7, 2858.2
-     - 2345.9, 2616.8
-     - 2352.6, 2860.8
-     - 2220.1, 2615.2
-     - 2401.6, 2845.0
-     - 2265.7, 2606.9
+     - 2541.1, 2908.0
+     - 2347.6, 2609.0
+     - 2393.6, 2909.0
+     - 2224.4, 2607.6
+     - 2443.8, 2893.2
+     - 2271.0, 2601.8
    * - bands least overlap (MHz)
-     - 44.2
-     - 39.8
-     - 43.8
-     - 40.6
-     - 52.4
-     - 47.7
+     - 45.0
+     - 38.9
+     - 44.5
+     - 39.5
+     - 53.2
+     - 46.5
    * - start-up (ns)
-     - 4.8
-     - 6.4
-     - 1.9
-     - 2.6
-     - 1.9
-     - 2.5
+     - 3.75
+     - 4.44
+     - 1.47
+     - 1.87
+     - 1.44
+     - 1.83
    * - buffer swing (mV), duty (%)
-     - 1841, 51.4
-     - 1839, 51.3
-     - 1746, 50.4
-     - 1743, 50.2
-     - 1750, 50.4
-     - 1748, 50.3
+     - 1911, 47.8
+     - 1876, 47.0
+     - 1826, 49.6
+     - 1800, 49.7
+     - 1829, 49.5
+     - 1804, 49.6
    * - tail stack V_SD (mV), worst gate error (mV)
-     - 325, 0.27
-     - 335, 0.29
-     - 610, 0.03
-     - 610, 0.04
-     - 607, 0.05
+     - 327, 0.26
+     - 341, 0.18
+     - 609, 0.06
+     - 606, 0.05
+     - 607, 0.07
      - 614, 0.05
    * - V_SD less V_dsat, Mtail and cascode (mV)
-     - 66, 102
-     - 67, 112
-     - 127, 271
-     - 128, 270
+     - 66, 104
+     - 67, 118
+     - 127, 270
+     - 128, 267
      - 112, 284
-     - 112, 290
+     - 112, 291
    * - tail filter corner (MHz)
-     - 1.169
-     - 1.133
-     - 0.843
-     - 0.813
-     - 0.966
-     - 0.931
+     - 1.17
+     - 1.13
+     - 0.84
+     - 0.81
+     - 0.97
+     - 0.93
    * - varactor range (fF)
      - 76.0
      - 75.9
@@ -379,33 +389,33 @@ The crossings ran once outside CI with ``make crossings``, which calls ``signoff
    * - bank on-state Q, least off plate (mV)
      - 24.5, 314
      - 24.8, 367
-     - 23.6, 280
+     - 23.7, 280
      - 23.0, 328
      - 24.0, 290
      - 23.5, 342
    * - coil Q, self-resonance (GHz)
-     - 8.75, 9.27
-     - 8.75, 9.27
-     - 4.73, 9.27
-     - 4.73, 9.27
-     - 5.36, 9.27
-     - 5.36, 9.27
+     - 8.91, 9.24
+     - 8.91, 9.24
+     - 4.75, 9.24
+     - 4.75, 9.24
+     - 5.40, 9.24
+     - 5.40, 9.24
    * - pair against coil loss
-     - 7.05
-     - 7.05
-     - 2.63
-     - 2.63
-     - 2.96
-     - 2.96
+     - 6.90
+     - 6.91
+     - 2.54
+     - 2.55
+     - 2.87
+     - 2.87
 
-On the extracted core every row holds at the three crossings, the cascoded tail's saturation rows included (67 mV over V_dsat for Mtail at A, the least). ``function_typical``, a row of the typical corner alone, is printed as missed at B (2394.5 MHz), where it does not apply. On the schematic, ``band_low`` misses at A (2496.7 MHz) and at C (2401.6 MHz) against at most 2400, because the coil is sized for the drawn wiring; the extracted core is the one signed off. The pair's ratio against the coil's loss falls to 2.63 at B, and the whole circuit still starts in 2.6 ns there. The mismatch samples at ss_hot keep codes 3 and 4 overlapping by 46.5 to 47.4 MHz on the schematic and 41.9 to 42.5 MHz on the extracted core. These figures come from ``make crossings`` on the cascoded tail and the met4 and met5 coil. The varactor and bank rows are those of the blocks, which did not change.
+On the extracted core, now the assembled macro's flat extraction, every row holds at the three crossings, the cascoded tail's saturation rows included (67 mV over V_dsat for Mtail at A, the least). ``function_typical``, a row of the typical corner alone, is printed as missed at B (2394.5 MHz), where it does not apply. On the schematic, which has no wiring and so runs about 9.5% above the extraction with the coil sized for the assembly, ``function_typical`` and ``band_low`` miss at A (2708.6 and 2541.1 MHz), as does ``function_corners`` (against at most 2700 MHz), and ``band_low`` misses at C (2443.8 MHz); the extracted macro is the one signed off. The pair's ratio against the coil's loss falls to 2.55 at B, and the whole circuit still starts in 1.87 ns there. The mismatch samples at ss_hot keep codes 3 and 4 overlapping by 47.3 to 48.2 MHz on the schematic and 40.5 to 40.9 MHz on the extracted macro. These figures come from ``make crossings`` on the assembled macro, the three-stage buffer and the coil refitted to the assembly (11.8 minutes of wall time and 46 CPU-minutes on 4 workers).
 
 5 Model and phase-noise estimate
 ================================
 
 The model (``ossra/model.py``) puts the pair with the tail, the varactor, the bank and the buffer across one ideal sinusoidal drive of the tank's swing, each through its own sense sources, and takes each block's first-harmonic conductance and capacitance from its current over eight whole cycles. The common mode floats on 1 pF, so the blocks set it together. The drive also carries a third harmonic, set in each round from the blocks' own current at 3f and the coil and routing at 3f, because at the largest swing it lowers the frequency by a few tenths of a percent (case 28). The coil's series resistance comes from a DC run of the kit's met5 resistor at the corner, and its other elements from the generated pi-model. The frequency is the zero of Im Y across tp and tn, and the swing is where the core's conductance cancels the tank's loss. Both are iterated with fresh block runs until the frequency moves under 0.015% and the swing under 0.2%, in four to eleven rounds. Failure notes 19, 20 and 22 record the three earlier versions, which were 1.2% and 0.17% off at tt and 0.55% off at ff_cold.
 
-The model bench agrees with the whole extracted circuit within 0.079% over the eight codes at tt (``signoff sim signoff/ossra.toml model --corner tt``). The noise bench estimates -116.3 dBc/Hz at tt and -113.4 dBc/Hz at ss_hot at 1 MHz offset, with the cascoded tail and the met4 and met5 coil. The plan's targets of -120 and -115 dBc/Hz are missed by 3.7 and 1.6 dB, although the specification's limit of -110 holds at every corner. The core's noise factor at bias is 4.2 to 11.8, because at the operating point both pairs conduct fully, and the estimate counts their noise over the whole cycle. The pair's four devices make nearly all of it. The planted fault ``coil_half_length`` writes each half of the coil's series resistance over the whole spiral, so the loss doubles, and it moves the estimate to -106.2 dBc/Hz at ss_hot, where ``phase_noise`` fails. It replaced a fault that wrote met4 for met5, which the met4 and met5 stack no longer shows (failure note 32).
+The model bench agrees with the whole extracted circuit within 0.101% over the eight codes at tt, on the assembled macro, (``signoff sim signoff/ossra.toml model --corner tt``). The noise bench estimates -116.5 dBc/Hz at tt and -113.4 dBc/Hz at ss_hot at 1 MHz offset, on the assembled macro. The plan's targets of -120 and -115 dBc/Hz are missed by 3.5 and 1.6 dB, although the specification's limit of -110 holds at every corner. The core's noise factor at bias is 4.1 to 11.5, because at the operating point both pairs conduct fully, and the estimate counts their noise over the whole cycle. The pair's four devices make nearly all of it. The planted fault ``coil_half_length`` writes each half of the coil's series resistance over the whole spiral, so the loss doubles, and it moves the estimate to -105.7 dBc/Hz at ss_hot, where ``phase_noise`` fails. It replaced a fault that wrote met4 for met5, which the met4 and met5 stack no longer shows (failure note 32).
 
 In ``.ci/run`` on a clean clone the model bench took 101 s at tt and the noise bench 15 to 22 s a corner, with every bench running side by side on 8 cores.
 
@@ -542,3 +552,43 @@ A run of the landed calibration on cases outside its benches added cases 40 to 4
      - The short windows start after HOLD_COARSE (128 periods) and overlap vctrl's settling, and only the first long window waits for HOLD_WAIT times the setting. With a longer wait the short windows start as late as still lets them end by then, at no cost in time. The calibration_time row runs at wait_sel 0.
      - cal, row ``calibration_time``; logic bench per setting
      - 50.375 us at 32 MHz at every corner; 59.1 us at 32 MHz for wait_sel 1
+
+8 Review of the hard macro
+==========================
+
+A reading of the plan for the hard macro, with the specification and the whole plan, added cases 45 to 48. Unless a row names another run, results come from ``signoff run signoff/ossra.toml`` on the assembled macro, whose flat extraction every whole-circuit bench now runs on, at the worst of the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Result
+   * - 45
+     - Listing the assembled core in place of the blocks takes away the subcircuits that the model, noise and block benches instantiate, the model's routing loads read zero and lose the coil leads' 16 and 15 fF (0.56% of frequency), and the flat netlist renames the probed nets.
+     - serious
+     - ``ossra_core`` is listed beside the six blocks. The whole-circuit benches list it with the coil, and the model, noise and cal benches list it with the blocks. A ``signoff sim`` of the varactor bench and of osc at tt showed that signoff keeps both, the block's own netlist for the one and the flat core for the other, so no 'tool:' row was needed. The model takes the wiring from an AC run of the flat core against the same core built from its blocks, and the coil leads' estimate stays in ``ossra_vco``. The whole-circuit benches find the tail's nodes and devices and the buffer's pfets by their nets in whichever netlist they are given (x1_n in the flat one).
+     - model bench, ``model_agreement``; ``make extract`` checks the wiring run against the blocks run alone; block rows on their own extractions
+     - model within 0.101% of the flat extraction at tt; wiring 45.6 and 46.0 fF on tp and tn, 12.7 fF on top, within 0.005 fF of the blocks run alone
+   * - 46
+     - Three new analog configurations and dearer whole-circuit runs may take CI past 120 CPU-minutes.
+     - serious
+     - The assembly's own configuration runs one short deck, the buffer's one block bench. The cost was measured before anything was cut, and no run needed to give way.
+     - ``.ci/run`` on a clean clone
+     - section 3
+   * - 47
+     - A kick from the spiral's underpass counted as met4 to met5 capacitance counts the pi-model's Cs twice, about 45 fF on one port.
+     - moderate
+     - The sizer adds the underpass's capacitance to the substrate on the inner port, a strip of the spiral's width n (w + s) long at the kit's own extraction figure for its metal (met3 under the met4 and met5 spiral, 12.37 aF/um2 and 40.99 aF/um), 11.3 fF on tn. Cs is unchanged, the model's coil reader takes the new element and counts a quarter of it across the tank, and the sizer's self-resonance bound counts it too. The stated 1 fF on tp left the top netlist.
+     - osc's start-up from rest at every corner; ``model_agreement``; sizer and model tests
+     - started in 1.35 to 5.42 ns, 5.42 ns at ss_cold; the assembly's own row 1063 mV of tank swing 120 ns after enable at ss_hot
+   * - 48
+     - The planted ``buffer_standby_polarity`` patches the buffer's schematic, which no whole-circuit run simulates once the buffer is drawn, so the fault would stop failing its row.
+     - moderate
+     - The fault moved to ``signoff/vco_buffer.toml``, where the patched schematic no longer matches the drawn buffer, so LVS fails. The buffer gained a row of its own on its supply current with en low.
+     - ``signoff run signoff/vco_buffer.toml``, faults; ``buffer_standby``
+     - LVS fails on the patched copy ("port en lacks 2 nfet_01v8 gate"); 28.2 uA at ff_cold against at most 40

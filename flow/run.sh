@@ -13,4 +13,6 @@ work=$root/build/flow
 # Every run starts clean, so no stage is taken from an earlier one.
 rm -rf "$work"
 mkdir -p "$work"
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" finish
+
+# The abstract step writes the LEF and a Liberty model for each of CORNERS.
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" finish generate_abstract

@@ -10,6 +10,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from ossra import model
+
 FREQUENCY = 2.442e9
 LIMIT = 1e-15           # F, largest difference on a checked node
 
@@ -31,6 +33,9 @@ CELLS = {
     "vco_tail": ({"vdd": 1.8, "vss": 0, "iref": 0.60, "top": 1.3, "bias": 0.72, "gate": 0.72, "mid": 1.6},
                  ["gate", "bias", "mid"]),
     "vco_hold": ({"vdd": 1.8, "vss": 0, "hold": 1.8, "vctrl": 1.12}, ["vctrl"]),
+    "vco_buffer": ({"vdd": 1.8, "vss": 0, "en": 1.8, "tp": 0.6, "tn": 0.6, "outp": 0.9, "outn": 0.9},
+                   ["tp", "tn"]),
+    "ossra_core": (model.CORE_BIASES | {"xtail_gate": 0.72}, ["tp", "tn", "xtail_gate"]),
 }
 
 
@@ -80,6 +85,53 @@ def deck(models, netlists, biases, nodes, frequency=FREQUENCY):
     return "\n".join(lines) + "\n"
 
 
+def wiring_deck(models, core, leaves, instances, biases, nets, frequency=FREQUENCY):
+    """An AC deck that drives each wired net of the flat core, and each leaf port on that net, with every
+    leaf port held at its core net's bias."""
+    lines = ["* wiring of the assembly", *models]
+    measures = []
+    ports, body = subcircuit(core, "ossra_core", "ossra_core_flat", nets)
+    lines.append(body)
+    for net in nets:
+        prefix = f"flat_{net}"
+        for port in ports:
+            if port not in biases:
+                raise CapError(f"port {port} of ossra_core has no bias")
+            lines.append(f"v{prefix}_{port} {prefix}_{port} 0 dc {biases[port]}{' ac 1' if port == net else ''}")
+        lines.append(f"x{prefix} {' '.join(f'{prefix}_{port}' for port in ports)} ossra_core_flat")
+        measures.append((prefix, f"v{prefix}_{net}"))
+    for leaf in sorted({leaf for leaf, _ in instances}):
+        lines.append(subcircuit(leaves[leaf], leaf, f"{leaf}_leaf")[1])
+    for index, (leaf, connected) in enumerate(instances):
+        ports = subcircuit(leaves[leaf], leaf, leaf)[0]
+        if len(ports) != len(connected):
+            raise CapError(f"{leaf} has {len(ports)} ports where the core wires {len(connected)}")
+        for net in sorted(set(connected) & set(nets)):
+            prefix = f"leaf{index}_{net}"
+            for port, level in zip(ports, connected):
+                lines.append(f"v{prefix}_{port} {prefix}_{port} 0 dc {biases[level]}{' ac 1' if level == net else ''}")
+            lines.append(f"x{prefix} {' '.join(f'{prefix}_{port}' for port in ports)} {leaf}_leaf")
+            measures += [(f"{prefix}_{port}", f"v{prefix}_{port}") for port, level in zip(ports, connected) if level == net]
+    lines += [".control", "set num_threads=1", f"ac lin 1 {frequency} {frequency}"]
+    for number, (prefix, source) in enumerate(measures):
+        lines += [f"let c_{number} = -imag(i({source})) / (2 * pi * {frequency})", f'echo "cap {prefix} = $&c_{number}"']
+    lines += ["echo cap_done = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measured_wiring(values, nets):
+    """The flat core's capacitance on each net less its leaves', from a run of wiring_deck."""
+    wiring = {}
+    for net in nets:
+        if f"flat_{net}" not in values:
+            raise CapError(f"no capacitance printed for the flat core's {net}")
+        leaves = [value for key, value in values.items() if key.startswith("leaf") and key.split("_")[1] == net]
+        if not leaves:
+            raise CapError(f"no leaf printed a capacitance on {net}")
+        wiring[net] = values[f"flat_{net}"] - sum(leaves)
+    return wiring
+
+
 def run(text, folder):
     path = Path(folder) / "capcheck.sp"
     path.write_text(text)
@@ -110,11 +162,36 @@ def compare(values, labels, nodes, limit=LIMIT):
     return rows, passed
 
 
+def check_wiring(models, merged, folder):
+    """The model's wiring run, the flat core against the core built from its leaves, checked against the sum of
+    each leaf run alone; the capacitors' share alone is printed beside them."""
+    core = (merged / "ossra_core.spice").read_text()
+    leaves = {leaf: (merged / f"{leaf}.spice").read_text() for leaf in model.LEAVES}
+    netlist = Path(folder) / "cells.spice"
+    netlist.write_text("\n".join([core, *leaves.values()]))
+    header = Path(folder) / "header.spice"
+    header.write_text("\n".join(models) + "\n")
+    read = model.assembly_wiring(Path(folder) / "wiring", header, netlist)
+    capacitors = model.capacitor_wiring(netlist.read_text())
+    biases = CELLS["ossra_core"][0]
+    alone = measured_wiring(run(wiring_deck(models, core, leaves, model.core_instances(), biases, model.WIRED), folder),
+                            model.WIRED)
+    passed = True
+    for net in model.WIRED:
+        difference = read[net] - alone[net]
+        passed &= abs(difference) <= LIMIT
+        print(f"ossra_core wiring on {net}: model {read[net] * 1e15:.3f} fF, leaves alone {alone[net] * 1e15:.3f} fF, "
+              f"difference {difference * 1e15:+.3f} fF; capacitors alone {capacitors[net] * 1e15:.3f} fF")
+    return passed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ossra.capcheck",
                                      description="Node capacitance of merged netlists against Magic's.")
     parser.add_argument("--magic", default="build/extracted")
     parser.add_argument("--merged", default="build/merged")
+    parser.add_argument("--wiring", action="store_true",
+                        help="also check the model's reading of the assembly's wiring against an AC run")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     args = parser.parse_args(argv)
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
@@ -134,7 +211,9 @@ def main(argv=None):
                     print(f"{cell} {node}: Magic {reference * 1e15:.3f} fF, merged {other * 1e15:.3f} fF, "
                           f"difference {difference * 1e15:+.3f} fF")
                 failed |= not passed
-        except (OSError, CapError, subprocess.TimeoutExpired) as error:
+            if args.wiring:
+                failed |= not check_wiring(models, Path(args.merged), folder)
+        except (OSError, CapError, model.ModelError, subprocess.TimeoutExpired) as error:
             print(f"capcheck: {error}", file=sys.stderr)
             return 1
     if failed:

@@ -137,3 +137,45 @@ def cell_usage(text):
     if not cells:
         raise FlowReportError("cell listing: no logic cells")
     return cells, area
+
+
+# ---------------------------------------------------------------- abstract
+
+def lef_macro(text, design):
+    """(width, height, pins) of the design's macro in a LEF abstract, sizes in um."""
+    macros = re.findall(r"^\s*MACRO\s+(\S+)\s*$", text, re.MULTILINE)
+    if macros != [design]:
+        raise FlowReportError(f"LEF: macros {macros}, where {design} alone was expected")
+    size = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.MULTILINE)
+    if len(size) != 1:
+        raise FlowReportError("LEF: no single SIZE")
+    width, height = (_number(value, "LEF size") for value in size[0])
+    if width <= 0 or height <= 0:
+        raise FlowReportError(f"LEF: size {width} by {height}")
+    pins = re.findall(r"^\s*PIN\s+(\S+)\s*$", text, re.MULTILINE)
+    if not pins:
+        raise FlowReportError("LEF: no pins")
+    return width, height, set(pins)
+
+
+def liberty_pins(text, design):
+    """Pin names of the design's cell in a Liberty timing model, bus bits by their own names."""
+    cells = re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', text, re.MULTILINE)
+    if cells != [design]:
+        raise FlowReportError(f"Liberty: cells {cells}, where {design} alone was expected")
+    pins = set(re.findall(r'^\s*pin\s*\(\s*"?([^")\s]+)"?\s*\)', text, re.MULTILINE))
+    if not pins:
+        raise FlowReportError("Liberty: no pins")
+    return pins
+
+
+def abstract_views(lef, liberties, design):
+    """The LEF's size and pin count, once every Liberty model has exactly the LEF's pins."""
+    width, height, pins = lef_macro(lef, design)
+    if not liberties:
+        raise FlowReportError("no Liberty model")
+    for corner, text in liberties.items():
+        found = liberty_pins(text, design)
+        if found != pins:
+            raise FlowReportError(f"Liberty {corner}: pins {sorted(found ^ pins)} are in one view only")
+    return width, height, len(pins)

@@ -4,6 +4,7 @@
 
 import math
 import re
+import threading
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -20,6 +21,11 @@ SETTLE = 4              # cycles left out before the measured ones
 POINTS = 256            # samples a cycle for the Fourier sums
 CM_CAP = 1e-12          # F, the core run's common-mode node
 PASSIVE = ("varactor", "bank", "buffer")
+WIRING_SLACK = 1e-15    # F, a flat net may read this much under its leaves' sum
+WIRING_FREQUENCY = 2.442e9
+# port levels of the core near its oscillating point at code 4, for the wiring run
+CORE_BIASES = {"vdd": 1.8, "vss": 0, "en": 1.8, "hold": 0, "b0": 0, "b1": 0, "b2": 1.8, "vctrl": 0.9, "iref": 0.60,
+               "outp": 0.9, "outn": 0.9, "tp": 0.78, "tn": 0.78, "top": 1.3}
 
 # iteration
 ITERATIONS = 16
@@ -42,16 +48,18 @@ class ModelError(whole.RunError):
 
 @dataclass(frozen=True)
 class Coil:
-    """The sizer's differential pi-model: series L and Rs with Cs across, and Cox into Csi || Rsi a side."""
+    """The sizer's differential pi-model: series L and Rs with Cs across, Cox into Csi || Rsi a side, and the
+    underpass on the inner port, which counts a quarter across the tank."""
     inductance: float
     resistance: float
     c_series: float
     c_oxide: float
     c_substrate: float
     r_substrate: float
+    c_underpass: float = 0.0
 
     def admittance(self, omega):
-        series = 1 / (self.resistance + 1j * omega * self.inductance) + 1j * omega * self.c_series
+        series = 1 / (self.resistance + 1j * omega * self.inductance) + 1j * omega * (self.c_series + self.c_underpass / 4)
         if self.c_oxide == 0:
             return series
         substrate = 1j * omega * self.c_substrate + 1 / self.r_substrate
@@ -131,7 +139,7 @@ def coil_elements(netlist_text):
             if fields[0][0].lower() == "r" and fields[3].startswith("sky130"):
                 continue
             values[fields[0].lower()] = spice_number(fields[3])
-    names = ("l1", "cs", "coxp", "coxn", "csip", "csin", "rsip", "rsin")
+    names = ("l1", "cs", "coxp", "coxn", "csip", "csin", "rsip", "rsin", "cu")
     missing = [name for name in names if name not in values]
     if missing:
         raise ModelError(f"the coil subcircuit has no {', '.join(missing)}")
@@ -140,17 +148,145 @@ def coil_elements(netlist_text):
     return values
 
 
-def routing_loads(path=ROOT / "circuit/ossra_vco.sp"):
-    """Capacitors of the top level, by the node they load."""
+def lead_loads(path=ROOT / "circuit/ossra_vco.sp"):
+    """Capacitors of the top level, the estimated leads from the core to the coil, by the node they load."""
     body = read_subcircuit(Path(path).read_text(), "ossra_vco")
     loads = {}
     for line in body.splitlines():
         fields = line.split()
         if len(fields) == 4 and fields[0][0].lower() == "c":
             loads[fields[1]] = loads.get(fields[1], 0.0) + spice_number(fields[3])
-    for node in ("tp", "tn", "outp", "outn", "top"):
+    for node in ("tp", "tn"):
         if node not in loads:
-            raise ModelError(f"no routing load on {node} in {path}")
+            raise ModelError(f"no lead load on {node} in {path}")
+    return loads
+
+
+# nets between blocks whose wiring the model carries
+WIRED = ("tp", "tn", "top", "outp", "outn")
+LEAVES = ("vco_pair", "vco_varactor", "vco_bank", "vco_tail", "vco_buffer", "vco_hold")
+
+
+def net_capacitance(body, nets):
+    """Sum of the capacitors on each net, coupling to any other net counted whole on each side."""
+    total = dict.fromkeys(nets, 0.0)
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) < 4 or fields[0][0].lower() != "c" or line.startswith("*"):
+            continue
+        for net in {fields[1], fields[2]} & set(nets):
+            total[net] += spice_number(fields[3])
+    return total
+
+
+def core_instances(path=ROOT / "circuit/ossra_core.sp"):
+    """(leaf, {leaf port: core net}) for each instance of the core's schematic."""
+    body = read_subcircuit(Path(path).read_text(), "ossra_core")
+    instances = []
+    for line in body.splitlines()[1:-1]:
+        fields = line.split()
+        if fields and fields[0][0].lower() == "x":
+            instances.append((fields[-1], fields[1:-1]))
+    if {leaf for leaf, _ in instances} != set(LEAVES):
+        raise ModelError(f"{path} does not place each of {', '.join(LEAVES)} once")
+    return instances
+
+
+def capacitor_wiring(netlist_text, schematic=ROOT / "circuit/ossra_core.sp"):
+    """The capacitors that the assembly adds on each wired net, the flat core's less the leaves' own.
+
+    This leaves out the devices, whose diffusion areas a flat extraction can share out differently.
+    """
+    core = read_subcircuit(netlist_text, "ossra_core")
+    flat = net_capacitance(core, WIRED)
+    leaves = dict.fromkeys(WIRED, 0.0)
+    for leaf, nets in core_instances(schematic):
+        body = read_subcircuit(netlist_text, leaf)
+        ports = body.splitlines()[0].split()[2:]
+        if len(ports) != len(nets):
+            raise ModelError(f"{leaf} has {len(ports)} ports where the core's schematic wires {len(nets)}")
+        own = net_capacitance(body, ports)
+        for port, net in zip(ports, nets):
+            if net in leaves:
+                leaves[net] += own[port]
+    return {net: flat[net] - leaves[net] for net in WIRED}
+
+
+def is_schematic(core):
+    return any(line.split()[-1] in LEAVES for line in core.splitlines()[1:-1] if line.lower().startswith("x"))
+
+
+def exposed(body, name, nets):
+    """A subcircuit body renamed, with the inner nets among nets added to its ports."""
+    lines = body.splitlines()
+    ports = lines[0].split()[2:]
+    inner = [net for net in nets if net not in ports]
+    return "\n".join([f".subckt {name} {' '.join(ports + inner)}", *lines[1:-1], f".ends {name}"]), ports + inner
+
+
+def wiring_deck(header, netlist, schematic=ROOT / "circuit/ossra_core.sp", biases=CORE_BIASES, nets=WIRED):
+    """An AC deck that drives each wired net of the flat core and of the core built from its leaves alone."""
+    flat, ports = exposed(read_subcircuit(Path(netlist).read_text(), "ossra_core"), "core_flat", nets)
+    leaves, leaf_ports = exposed(read_subcircuit(Path(schematic).read_text(), "ossra_core"), "core_leaves", nets)
+    if ports != leaf_ports:
+        raise ModelError(f"the flat core's ports {ports} differ from the schematic's {leaf_ports}")
+    missing = [port for port in ports if port not in biases]
+    if missing:
+        raise ModelError(f"no bias for {', '.join(missing)}")
+    lines = ["* wiring of the assembly", f'.include "{header}"', f'.include "{netlist}"', flat, leaves]
+    for variant in ("flat", "leaves"):
+        for net in nets:
+            prefix = f"{variant}_{net}"
+            lines += [f"v{prefix}_{port} {prefix}_{port} 0 dc {biases[port]}{' ac 1' if port == net else ''}" for port in ports]
+            lines.append(f"x{prefix} {' '.join(f'{prefix}_{port}' for port in ports)} core_{variant}")
+    lines += [".control", "set num_threads=1", f"ac lin 1 {WIRING_FREQUENCY} {WIRING_FREQUENCY}"]
+    for variant in ("flat", "leaves"):
+        for net in nets:
+            prefix = f"{variant}_{net}"
+            lines += [f"let c_{prefix} = -imag(i(v{prefix}_{net})) / (2 * pi * {WIRING_FREQUENCY})",
+                      f'echo "cap {prefix} = $&c_{prefix}"']
+    lines += ["echo run_done = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_wiring(log, nets=WIRED):
+    values = {key: spice_number(value) for key, value in re.findall(r"^cap (\w+) = (\S+)$", log, re.M)}
+    wiring = {}
+    for net in nets:
+        try:
+            wiring[net] = values[f"flat_{net}"] - values[f"leaves_{net}"]
+        except KeyError as missing:
+            raise ModelError(f"the wiring run printed no capacitance {missing}") from None
+    short = [net for net, value in wiring.items() if value < -WIRING_SLACK]
+    if short:
+        raise ModelError(f"the flat core carries less than its leaves on {', '.join(short)}")
+    return {net: max(value, 0.0) for net, value in wiring.items()}
+
+
+_wiring = {}
+_wiring_lock = threading.Lock()
+
+
+def assembly_wiring(folder, header, netlist):
+    """Capacitance that the assembly adds on each wired net: the flat core's node capacitance less that of the
+    same core built from its leaves, from one AC run near the oscillating bias. A core that still places its
+    leaves is the schematic, which has no wiring. The run is made once for each netlist and header."""
+    with _wiring_lock:
+        key = (str(header), str(netlist))
+        if key not in _wiring:
+            if is_schematic(read_subcircuit(Path(netlist).read_text(), "ossra_core")):
+                _wiring[key] = dict.fromkeys(WIRED, 0.0)
+            else:
+                log = whole.run_ngspice(Path(folder), wiring_deck(Path(header).resolve(), Path(netlist).resolve()))
+                _wiring[key] = read_wiring(log)
+        return dict(_wiring[key])
+
+
+def routing_loads(folder, header, netlist, top=ROOT / "circuit/ossra_vco.sp"):
+    """The assembly's wiring from the flat core in the netlist, with the coil leads of the top level."""
+    loads = assembly_wiring(folder, header, netlist)
+    for node, value in lead_loads(top).items():
+        loads[node] = loads.get(node, 0.0) + value
     return loads
 
 
@@ -305,7 +441,7 @@ def coil_resistance(folder, header, netlist):
 def read_coil(folder, header, netlist):
     values = coil_elements(Path(netlist).read_text())
     return Coil(inductance=values["l1"], resistance=coil_resistance(folder, header, netlist), c_series=values["cs"],
-                c_oxide=values["coxp"], c_substrate=values["csip"], r_substrate=values["rsip"])
+                c_oxide=values["coxp"], c_substrate=values["csip"], r_substrate=values["rsip"], c_underpass=values["cu"])
 
 
 # ---------------------------------------------------------------- operating point of the model
@@ -364,7 +500,7 @@ def solve(folder, header, netlist, coil, code=4, vctrl=0.9, vdd=None, start=None
     current drawn out of iref, which the tail mirrors.
     """
     vdd = whole.corner_vdd() if vdd is None else vdd
-    routing = routing_loads()
+    routing = routing_loads(folder / "wiring", header, netlist)
     frequency, level = (start.frequency, start.amplitude) if start else (START_FREQUENCY, START_AMPLITUDE)
     top = start.supply_swing if start else None
     third = start.third if start else 0j
@@ -430,7 +566,7 @@ def frequency_held(folder, header, netlist, coil, point, **change):
     drive = Drive(point.amplitude, point.frequency, point.vdd, code=point.code, vctrl=point.vctrl, top=point.supply_swing,
                   third=point.third, reference=point.reference)
     drive = replace(drive, **change)
-    routing = routing_loads()
+    routing = routing_loads(folder / "wiring", header, netlist)
     _, _, whole_load = tank_loads(measure_blocks(folder, drive, header, netlist, routing), routing)
     return resonance(coil, whole_load, point.frequency)
 

@@ -278,6 +278,7 @@ class Design:
             "C_coil_diff_fF":   c_coil * 1e15,
             "Cs_fF":            parts["Cs"] * 1e15,
             "Cp_port_fF":       parts["Cp"] * 1e15,
+            "Cu_fF":            parts["Cu"] * 1e15,
             "Cox_port_fF":      parts["Cox"] * 1e15,
             "Csi_port_fF":      parts["Csi"] * 1e15,
             "Rsi_port_ohm":     parts["Rsi"],
@@ -320,7 +321,7 @@ def report(design):
         f"R_tank         {f['Rtank_ohm']:.1f} ohm differential (netlist at tt {m['Rtank_ohm']:.1f} ohm); "
         f"Rp_bar {f['Rp_bar_ohm']:.0f} ohm",
         f"coil C         {f['C_coil_diff_fF']:.2f} fF differential (Cs {f['Cs_fF']:.2f} fF, "
-        f"Cp {f['Cp_port_fF']:.2f} fF a port)",
+        f"Cp {f['Cp_port_fF']:.2f} fF a port, underpass {f['Cu_fF']:.2f} fF on tn)",
         f"fixed C        {f['C_fixed_diff_fF']:.1f} fF differential, load and coil",
         f"tunable C_min  {f['C_tune_min_diff_fF']:.1f} fF differential, {side(f['C_tune_min_diff_fF']):.1f} fF a side",
         f"tunable C_max  {f['C_tune_max_diff_fF']:.1f} fF differential, {side(f['C_tune_max_diff_fF']):.1f} fF a side "
@@ -398,6 +399,7 @@ def netlist_text(design, command=COMMAND):
         f"Coxn   tn   sn   {parts['Cox'] * 1e15:.3f}f",
         f"Csin   sn   vss  {parts['Csi'] * 1e15:.3f}f",
         f"Rsin   sn   vss  {parts['Rsi']:.1f}",
+        f"Cu     tn   vss  {parts['Cu'] * 1e15:.3f}f",
         ".ends coil",
         "",
     ])

@@ -109,6 +109,17 @@ def underpass_capacitance_per_um2(technology=SKY130):
     return EPSILON_0 * technology.stack.underpass_oxide_k / (technology.stack.underpass_gap_um * 1e-6) * 1e-12
 
 
+def underpass_substrate_capacitance(n, w, s, technology=SKY130):
+    """Underpass to the substrate, in F: a strip w wide from the inner end out past the outer turn.
+
+    Its length n (w + s) runs one spacing beyond the turns that it crosses. It loads the inner port
+    alone, so it is the model's only asymmetry.
+    """
+    stack = technology.stack
+    length = n * (w + s)
+    return 1e-18 * (stack.underpass_area_af * length * w + stack.underpass_edge_af * 2 * (length + w))
+
+
 # ---------------------------------------------------------------- pi-model elements
 # Each works on numbers or on GP posynomials alike, so that the sizer and the netlist writer share
 # one set of formulas. SI units out (H, ohm, F), um in.
@@ -125,6 +136,7 @@ def elements(n, w, s, d_out, d_avg, frequency_hz, technology=SKY130):
         "Rs":  sheet_ac * length / w,
         "Cox": oxide_capacitance_per_um2(technology) * length * w / 2,
         "Cs":  underpass_capacitance_per_um2(technology) * n * w ** 2,
+        "Cu":  underpass_substrate_capacitance(n, w, s, technology),
         "Csi": technology.substrate_c_f_per_um2 * length * w / 2,
         "Rsi": 2 / (technology.substrate_g_s_per_um2 * length * w),
         "Rp":  k6 / (length * w),
@@ -137,8 +149,9 @@ def differential_capacitance(parts):
 
     The two Cp to ground sit in series (Cp/2) and Cs bridges the ports whole. The paper's two-port
     convention halves Cs as well (Ctot/2); Cs is the smaller part, and the exact form is used here.
+    Cu loads one port only, which sees half the differential swing, so it counts a quarter.
     """
-    return parts["Cs"] + parts["Cp"] / 2
+    return parts["Cs"] + parts["Cp"] / 2 + parts["Cu"] / 4
 
 
 def differential_shunt_resistance(parts):

@@ -30,6 +30,8 @@ class Stack:
     underpass:          str
     underpass_gap_um:   float
     underpass_oxide_k:  float
+    underpass_area_af:  float
+    underpass_edge_af:  float
 
     @property
     def sheet_conductance_s(self):
@@ -134,6 +136,11 @@ MET5 = Metal(
 # their summed thickness (2.105 um) and summed sheet conductance, leaving out the 0.505 um of
 # NILD6 between them. Eq. 3 then gives 1.62 at 2.442 GHz against 1.36 for met5 alone.
 # With met4 in the spiral, the underpass moves down to met3.
+#
+# The underpass's capacitance to the substrate is the kit's own extraction figure for that metal
+# over field (defaultareacap and defaultperimeter of the first ngspice style in
+# $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech): met4 8.42 aF/um2 and 36.68 aF/um of edge,
+# met3 12.37 aF/um2 and 40.99 aF/um.
 
 STACKS = {
     "met5": Stack(
@@ -143,6 +150,8 @@ STACKS = {
         underpass          = "met4",
         underpass_gap_um   = 0.505,      # met4 top 4.8661 to met5 bottom 5.3711
         underpass_oxide_k  = 4.0,        # NILD6
+        underpass_area_af  = 8.42,       # met4 to substrate, aF/um2
+        underpass_edge_af  = 36.68,      # met4 to substrate, aF/um of edge
     ),
     "met4_met5": Stack(
         name               = "met4_met5",
@@ -151,6 +160,8 @@ STACKS = {
         underpass          = "met3",
         underpass_gap_um   = 0.39,       # met3 top 3.6311 to met4 bottom 4.0211
         underpass_oxide_k  = 4.1,        # NILD5
+        underpass_area_af  = 12.37,      # met3 to substrate, aF/um2
+        underpass_edge_af  = 40.99,      # met3 to substrate, aF/um of edge
     ),
 }
 

@@ -2,6 +2,7 @@
 # whole.py    whole-circuit ngspice runs for the command benches
 # ----------------------------------------------------------------------
 
+import functools
 import os
 import re
 import subprocess
@@ -120,21 +121,13 @@ def deck(setting, header, netlist):
     ic = []
     if setting.common_mode is not None:
         ic += [f"v(xdut.tp)={setting.common_mode + setting.kick / 2:.6f}", f"v(xdut.tn)={setting.common_mode - setting.kick / 2:.6f}"]
-    if setting.top_ic is not None:
-        ic.append(f"v(xdut.top)={setting.top_ic:.6f}")
-    if setting.mid_ic is not None:
-        ic.append(f"v(xdut.xtail.mid)={setting.mid_ic:.6f}")
-    if setting.gate_ic is not None:
-        ic.append(f"v(xdut.xtail.gate)={setting.gate_ic:.6f}")
+    inner = {"top": setting.top_ic, "mid": setting.mid_ic, "gate": setting.gate_ic}
+    for name, value in inner.items():
+        if value is not None:
+            ic.append(f"v({core_names(netlist).node(name)})={value:.6f}")
     if ic:
         lines.append(".ic " + " ".join(ic))
     return lines, vdd
-
-
-# The buffer is never drawn, so its devices keep their schematic names; its supply current is
-# the sum of its pfets' drain currents.
-BUFFER_PFETS = ("xstbp", "xs1pp", "xs1np", "xs2pp", "xs2np")
-BUFFER_CURRENT = " + ".join(f"abs(@m.xdut.xbuf.{name}.msky130_fd_pr__pfet_01v8[id])" for name in BUFFER_PFETS)
 
 
 def supply_source(vdd, setting):
@@ -144,27 +137,40 @@ def supply_source(vdd, setting):
     return f"vsup sup 0 pwl(0 {vdd} {start:.6e} {vdd} {start + EDGE:.6e} {vdd + setting.supply_step})"
 
 
+# vectors outside the core
 VECTORS = {
     "tank": "v(xdut.tp)-v(xdut.tn)",
+    "tp": "v(xdut.tp)",
+    "tn": "v(xdut.tn)",
     "out": "v(outp)-v(outn)",
     "isup": "-i(vsup)",
-    "top": "v(xdut.top)",
     "vddpin": "v(vdd)",
-    "gate": "v(xdut.xtail.gate)",
-    "bias": "v(xdut.xtail.bias)",
-    "mid": "v(xdut.xtail.mid)",
     "en": "v(en)",
     "vctrl": "v(vctrl)",
     "outp": "v(outp)",
     "outn": "v(outn)",
-    "ibuf": BUFFER_CURRENT,
 }
 
 
-def control(setting, names):
-    vectors = VECTORS | setting.vectors
-    saves = " ".join(sorted({node for name in names for node in re.findall(r"[vi]\([^)]*\)|@[\w.]+\[\w+\]", vectors[name])}))
-    lets = [f"let w_{name} = {vectors[name]}" for name in names]
+def vector(name, netlist, extra=None):
+    """The ngspice expression of a named vector, those inside the core by the netlist's own names."""
+    if extra and name in extra:
+        return extra[name]
+    if name in VECTORS:
+        return VECTORS[name]
+    core = core_names(netlist)
+    if name in CORE_NODES:
+        return f"v({core.node(name)})"
+    if name == "ibuf":
+        # the buffer's supply current, the sum of its pfets' drain currents
+        return " + ".join(f"abs({device}[id])" for device in core.buffer)
+    raise RunError(f"no vector {name}")
+
+
+def control(setting, names, netlist):
+    expressions = {name: vector(name, netlist, setting.vectors) for name in names}
+    saves = " ".join(sorted({node for text in expressions.values() for node in re.findall(r"[vi]\([^)]*\)|@[\w.]+\[\w+\]", text)}))
+    lets = [f"let w_{name} = {expressions[name]}" for name in names]
     return [
         ".control",
         "set num_threads=1",
@@ -179,42 +185,106 @@ def control(setting, names):
     ]
 
 
-# ---------------------------------------------------------------- tail devices
+# ---------------------------------------------------------------- names inside the core
+# The whole-circuit benches reach into the core for the tail's nodes and devices and the buffer's
+# pfets. A flat extraction names an inner net x1/n as x1_n, and its devices by the extraction, so
+# the devices are found by the nets on their diffusions.
 
 class NetlistError(RunError):
     pass
 
 
+CORE = "xdut.xcore"
+LEAVES = ("vco_pair", "vco_varactor", "vco_bank", "vco_tail", "vco_buffer", "vco_hold")
+CORE_NODES = {"top": ("", "top"), "mid": ("xtail", "mid"), "gate": ("xtail", "gate"), "bias": ("xtail", "bias")}
 TAIL_STACK = {"tail": ("mid", "vdd"), "cascode": ("top", "mid")}
+BUFFER_NETS = ("enb", "mp", "mn", "qp", "qn")
+PFET = "sky130_fd_pr__pfet_01v8"
+
+
+@dataclass(frozen=True)
+class CoreNames:
+    flat: bool
+    tail: dict
+    buffer: tuple
+
+    def node(self, name):
+        block, net = CORE_NODES[name]
+        if not block:
+            return f"{CORE}.{net}"
+        return f"{CORE}.{block}_{net}" if self.flat else f"{CORE}.{block}.{net}"
+
+
+def subcircuit_body(text, name):
+    found = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise NetlistError(f"the netlist has no subcircuit {name}")
+    return found.group(0)
+
+
+def pfets(body):
+    """(name, drain, source) of each pfet of a subcircuit body."""
+    found = []
+    for line in body.splitlines()[1:-1]:
+        fields = line.split()
+        if len(fields) >= 6 and fields[0].lower().startswith("x") and fields[5] == PFET:
+            found.append((fields[0].lower(), fields[1], fields[3]))
+    return found
+
+
+def stack_devices(body, nets):
+    """The first Mtail (vdd to mid) and the first cascode (mid to top), in either diffusion order."""
+    names = {}
+    for name, drain, source in pfets(body):
+        for role, ends in TAIL_STACK.items():
+            if role not in names and {drain, source} == {nets[end] for end in ends}:
+                names[role] = name
+    missing = [role for role in TAIL_STACK if role not in names]
+    if missing:
+        raise NetlistError(f"no {' or '.join(missing)} device between "
+                           f"{', '.join('/'.join(nets[end] for end in TAIL_STACK[role]) for role in missing)}")
+    return names
 
 
 def tail_devices(text):
-    """Instance names in vco_tail of the first Mtail (vdd to mid) and the first cascode (mid to top).
+    """Instance names in vco_tail of the first Mtail and the first cascode, as the schematic or a leaf extraction names them."""
+    return stack_devices(subcircuit_body(text, "vco_tail"), {"mid": "mid", "vdd": "vdd", "top": "top"})
 
-    Schematic and extraction name the devices differently, so they are found by the nets on their diffusions,
-    in either order, since the merged extraction writes a symmetric device's diffusions alphabetically.
-    """
-    found = re.search(r"^\.subckt\s+vco_tail\b.*?^\.ends", text, re.M | re.S | re.I)
-    if not found:
-        raise NetlistError("the netlist has no subcircuit vco_tail")
-    names = {}
-    for line in found.group(0).splitlines()[1:-1]:
-        fields = line.split()
-        if len(fields) < 6 or not fields[0].lower().startswith("x") or fields[5] != "sky130_fd_pr__pfet_01v8":
-            continue
-        for role, (drain, source) in TAIL_STACK.items():
-            if role not in names and {fields[1], fields[3]} == {drain, source}:
-                names[role] = fields[0].lower()
-    missing = [role for role in TAIL_STACK if role not in names]
-    if missing:
-        raise NetlistError(f"vco_tail has no {' or '.join(missing)} device between {', '.join('/'.join(TAIL_STACK[role]) for role in missing)}")
+
+def device(path):
+    return f"@m.{path}.m{PFET}"
+
+
+def read_core_names(text):
+    core = subcircuit_body(text, "ossra_core")
+    flat = not any(line.split()[-1] in LEAVES for line in core.splitlines()[1:-1] if line.lower().startswith("x"))
+    if flat:
+        tail = stack_devices(core, {"mid": "xtail_mid", "vdd": "vdd", "top": "top"})
+        drains = {f"xbuf_{net}" for net in BUFFER_NETS} | {"outp", "outn"}
+        buffer = [name for name, drain, source in pfets(core) if "vdd" in (drain, source) and {drain, source} & drains]
+        return CoreNames(True, {role: device(f"{CORE}.{name}") for role, name in tail.items()},
+                         tuple(device(f"{CORE}.{name}") for name in buffer))
+    tail = tail_devices(text)
+    buffer = [name for name, drain, source in pfets(subcircuit_body(text, "vco_buffer")) if "vdd" in (drain, source)]
+    return CoreNames(False, {role: device(f"{CORE}.xtail.{name}") for role, name in tail.items()},
+                     tuple(device(f"{CORE}.xbuf.{name}") for name in buffer))
+
+
+@functools.lru_cache(maxsize=None)
+def core_names(netlist):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise NetlistError(f"the netlist {netlist} cannot be read: {error}") from None
+    names = read_core_names(text)
+    if not names.buffer:
+        raise NetlistError(f"{netlist}: no pfet of the buffer on vdd")
     return names
 
 
 def saturation_vectors(netlist):
     """ngspice vectors of V_dsat for the tail and its cascode, as the device models give it."""
-    names = tail_devices(Path(netlist).read_text())
-    return {f"vdsat_{role}": f"@m.xdut.xtail.{name}.msky130_fd_pr__pfet_01v8[vdsat]" for role, name in names.items()}
+    return {f"vdsat_{role}": f"{path}[vdsat]" for role, path in core_names(netlist).tail.items()}
 
 
 def saturation_margins(waves, inside):
@@ -254,17 +324,16 @@ def run_ngspice(folder, text, minutes=20):
 
 
 # ngspice expressions printed at an operating point, each as op_NAME
-POINT = {"tp": "v(xdut.tp)", "tn": "v(xdut.tn)", "top": "v(xdut.top)", "gate": "v(xdut.xtail.gate)",
-         "pin": "v(vdd)", "idd": "-i(vsup)"}
-STANDBY = {"idd": "-i(vsup)", "ibuf": BUFFER_CURRENT}
+POINT = {"tp": "tp", "tn": "tn", "top": "top", "gate": "gate", "pin": "vddpin", "idd": "isup"}
+STANDBY = {"idd": "isup", "ibuf": "ibuf"}
 
 
 def printed_point(folder, setting, header, netlist, expressions):
-    """One operating point of the whole circuit, with each named expression read back as op_NAME."""
+    """One operating point of the whole circuit, with each named vector read back as op_NAME."""
     lines, vdd = deck(setting, header, netlist)
     control = [".control", "set num_threads=1", "op"]
-    for name, expression in expressions.items():
-        control += [f"let {name} = {expression}", f'echo "op_{name} = $&{name}"']
+    for name, vector_name in expressions.items():
+        control += [f"let {name} = {vector(vector_name, netlist)}", f'echo "op_{name} = $&{name}"']
     log = run_ngspice(folder, "\n".join(lines + control + ["echo run_done = 1", ".endc", ".end"]))
     values = {name: float(value) for name, value in re.findall(r"^(op_\w+) = (\S+)", log, re.M)}
     if set(values) != {f"op_{name}" for name in expressions}:
@@ -284,7 +353,7 @@ def standby(folder, setting, header, netlist):
 
 def transient(folder, setting, header, netlist):
     lines, vdd = deck(setting, header, netlist)
-    run_ngspice(folder, "\n".join(lines + control(setting, setting.save)))
+    run_ngspice(folder, "\n".join(lines + control(setting, setting.save, netlist)))
     data = read_columns(folder / "waves.txt", len(setting.save))
     return Waves(data[:, 0], {name: data[:, k + 1] for k, name in enumerate(setting.save)}), vdd
 

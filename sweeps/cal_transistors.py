@@ -82,7 +82,7 @@ def cosim_deck(setting, header, netlist, vvp):
     dropped = {line.split()[0] for line in lines if line not in kept}
     if dropped != set(REPLACED):
         raise BenchError(f"whole.deck no longer writes {sorted(set(REPLACED) - dropped)}")
-    return "\n".join(kept + logic_lines(vdd, vvp) + whole.control(setting, setting.save)), vdd
+    return "\n".join(kept + logic_lines(vdd, vvp) + whole.control(setting, setting.save, netlist)), vdd
 
 
 def compile_logic(folder, channel_hz):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ossra.flowreport import (FlowReportError, antenna_violations, cell_usage, read_text, route_drc,
+from ossra.flowreport import (FlowReportError, abstract_views, antenna_violations, cell_usage, read_text, route_drc,
                               sta_health, worst_slacks)
 
 CASES = Path(__file__).parent / "cases"
@@ -113,3 +113,62 @@ def test_cells_garbled_or_missing():
         cell_usage(case("flow_sta_garbled.log"))
     with pytest.raises(FlowReportError, match="no master lines"):
         cell_usage(case("flow_sta_no_hold.log"))
+
+
+# ---------------------------------------------------------------- abstract
+
+LEF = """MACRO ossra_cal
+  CLASS BLOCK ;
+  SIZE 175.315 BY 96.5 ;
+  PIN band[0]
+  END band[0]
+  PIN clk_ref
+  END clk_ref
+  PIN VDD
+  END VDD
+  OBS
+  END
+END ossra_cal
+"""
+
+LIBERTY = """library (ossra_cal) {
+  cell ("ossra_cal") {
+    pin("clk_ref") {
+    }
+    pin("VDD") {
+    }
+    bus("band") {
+      pin("band[0]") {
+      }
+    }
+  }
+}
+"""
+
+
+def test_abstract_size_and_pins():
+    assert abstract_views(LEF, {"slow": LIBERTY, "fast": LIBERTY}, "ossra_cal") == (175.315, 96.5, 3)
+
+
+@pytest.mark.parametrize("corner", ["slow", "fast"])
+def test_abstract_pin_in_one_view_only(corner):
+    liberties = {"slow": LIBERTY, "fast": LIBERTY}
+    liberties[corner] = LIBERTY.replace('pin("clk_ref")', 'pin("clk_div")')
+    with pytest.raises(FlowReportError, match=corner):
+        abstract_views(LEF, liberties, "ossra_cal")
+
+
+@pytest.mark.parametrize("lef, liberty, message", [
+    (LEF.replace("SIZE 175.315 BY 96.5 ;", ""), LIBERTY, "SIZE"),
+    (LEF.replace("96.5", "9x.5"), LIBERTY, "not a number"),
+    (LEF.replace("MACRO ossra_cal", "MACRO other_block"), LIBERTY, "macros"),
+    (LEF, LIBERTY.replace('cell ("ossra_cal")', 'cell ("other")'), "cells"),
+])
+def test_abstract_garbled(lef, liberty, message):
+    with pytest.raises(FlowReportError, match=message):
+        abstract_views(lef, {"slow": liberty}, "ossra_cal")
+
+
+def test_abstract_without_liberty():
+    with pytest.raises(FlowReportError, match="no Liberty"):
+        abstract_views(LEF, {}, "ossra_cal")

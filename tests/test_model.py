@@ -126,9 +126,10 @@ def test_missing_or_garbled_block_run_fails(name):
 
 def test_coil_elements_of_the_generated_coil():
     values = model.coil_elements((Path(model.ROOT) / "circuit/coil.sp").read_text())
-    assert values["l1"] == pytest.approx(6.0063e-9)
-    assert values["coxp"] == pytest.approx(143.742e-15)
-    assert values["rsip"] == pytest.approx(612.7)
+    assert values["l1"] == pytest.approx(5.7819e-9)
+    assert values["coxp"] == pytest.approx(139.999e-15)
+    assert values["rsip"] == pytest.approx(629.1)
+    assert values["cu"] == pytest.approx(11.309e-15)
 
 
 def test_netlist_without_a_coil_fails():
@@ -136,16 +137,85 @@ def test_netlist_without_a_coil_fails():
         model.coil_elements(".subckt other a b\nr1 a b 1k\n.ends\n")
 
 
-def test_routing_loads_of_the_top_level():
-    loads = model.routing_loads()
-    assert loads["tp"] == pytest.approx(16e-15) and loads["tn"] == pytest.approx(15e-15)
-
-
-def test_routing_without_a_tank_load_fails(tmp_path):
-    top = tmp_path / "top.sp"
-    top.write_text(".subckt ossra_vco vdd vss tp tn outp outn top\nctop top vss 8f\n.ends ossra_vco\n")
+def test_coil_without_its_underpass_fails():
+    text = (Path(model.ROOT) / "circuit/coil.sp").read_text()
     with pytest.raises(model.ModelError):
-        model.routing_loads(top)
+        model.coil_elements("\n".join(line for line in text.splitlines() if not line.startswith("Cu ")))
+
+
+def test_underpass_counts_a_quarter_across_the_tank():
+    coil = model.Coil(6e-9, 0.0, 0.0, 0.0, 0.0, math.inf, c_underpass=400e-15)
+    assert model.resonance(coil, model.Load(0.0, 600e-15)) == pytest.approx(
+        model.resonance(bare_coil(), model.Load(0.0, 700e-15)), rel=1e-7)
+
+
+# ---------------------------------------------------------------- routing loads
+
+FLAT = (CASES / "flat_core.spice").read_text()
+WIRING = {"tp": 6e-15, "tn": 6e-15, "top": 2.5e-15, "outp": 0.75e-15, "outn": 0.75e-15}
+
+
+def test_lead_loads_of_the_top_level():
+    loads = model.lead_loads()
+    assert loads["tp"] == pytest.approx(15e-15) and loads["tn"] == pytest.approx(15e-15)
+
+
+def test_leads_without_a_tank_load_fail(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt ossra_vco vdd vss tp tn outp outn\nctp tp vss 15f\n.ends ossra_vco\n")
+    with pytest.raises(model.ModelError):
+        model.lead_loads(top)
+
+
+def cells(folder, text=FLAT):
+    """A netlist and an empty header for a wiring run of the case, which needs no kit."""
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text("* no kit\n")
+    netlist.write_text(text)
+    return header, netlist
+
+
+def test_capacitor_wiring_is_the_flat_core_less_its_leaves():
+    assert model.capacitor_wiring(FLAT) == pytest.approx(WIRING, abs=1e-20)
+
+
+def test_capacitor_wiring_keeps_each_net_its_own():
+    for net, other in (("tp", "tn"), ("tn", "tp")):
+        wiring = model.capacitor_wiring(FLAT.replace(f"{net} vss 13.5f", f"{net} vss 15.5f"))
+        assert wiring[net] == pytest.approx(8e-15) and wiring[other] == pytest.approx(6e-15)
+
+
+def test_assembly_wiring_from_an_ac_run(tmp_path):
+    header, netlist = cells(tmp_path)
+    wiring = model.assembly_wiring(tmp_path / "run", header, netlist)
+    assert wiring == pytest.approx(WIRING, abs=0.02e-15)
+
+
+def test_schematic_core_has_no_wiring(tmp_path):
+    core = (Path(model.ROOT) / "circuit/ossra_core.sp").read_text()
+    header, netlist = cells(tmp_path, FLAT[:FLAT.index(".subckt ossra_core")] + core)
+    assert model.assembly_wiring(tmp_path / "run", header, netlist) == dict.fromkeys(model.WIRED, 0.0)
+    assert not (tmp_path / "run").exists()
+
+
+def test_flat_core_under_its_leaves_fails(tmp_path):
+    # 1.5 fF on top against the leaves' 3 fF
+    header, netlist = cells(tmp_path, FLAT.replace("Cw4 top vdd 3.5f", "Cw4 top vdd 0.5f").replace("Cw3 top vss 2f", "Cw3 top vss 1f"))
+    with pytest.raises(model.ModelError):
+        model.assembly_wiring(tmp_path / "run", header, netlist)
+
+
+@pytest.mark.parametrize("missing", [".subckt vco_bank", ".subckt ossra_core"])
+def test_netlist_without_a_block_fails(tmp_path, missing):
+    header, netlist = cells(tmp_path, FLAT.replace(missing, "* gone"))
+    with pytest.raises(whole.RunError):
+        model.assembly_wiring(tmp_path / "run", header, netlist)
+
+
+def test_routing_loads_add_the_leads(tmp_path):
+    header, netlist = cells(tmp_path)
+    loads = model.routing_loads(tmp_path / "run", header, netlist)
+    assert loads["tp"] == pytest.approx(21e-15, abs=0.02e-15) and loads["top"] == pytest.approx(2.5e-15, abs=0.02e-15)
 
 
 @pytest.mark.parametrize("text, value", [("16f", 16e-15), ("6.0039n", 6.0039e-9), ("485.6", 485.6), ("2meg", 2e6)])

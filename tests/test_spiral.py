@@ -88,6 +88,20 @@ def test_stack_capacitance_to_substrate_and_underpass():
     assert stacked["Cs"] / alone["Cs"] == pytest.approx((4.1 / 0.39) / (4.0 / 0.505), rel=1e-6)
 
 
+def test_underpass_capacitance_to_substrate():
+    # met3 strip 10 um wide and 4.25 (10 + 2) = 51 um long: 510 um2 of 12.37 aF and 122 um of edge of 40.99 aF
+    coil = spiral.Spiral(n=4.25, w=10, s=2, d_out=240)
+    parts = coil.elements(2.442e9, SKY130.with_stack("met4_met5"))
+    assert parts["Cu"] == pytest.approx(11.3095e-15, rel=1e-4)
+    # on met4 under a met5 spiral: 8.42 aF/um2 and 36.68 aF/um
+    assert coil.elements(2.442e9, SKY130)["Cu"] == pytest.approx(8.7693e-15, rel=1e-4)
+
+
+def test_underpass_counts_a_quarter_across_the_tank():
+    parts = {"Cs": 40e-15, "Cp": 50e-15, "Cu": 12e-15}
+    assert spiral.differential_capacitance(parts) == pytest.approx(68e-15)
+
+
 def test_stack_minimums_are_the_larger_metal_rules():
     stack = SKY130.with_stack("met4_met5").stack
     assert stack.width_min_um == 1.6 and stack.spacing_min_um == 1.6

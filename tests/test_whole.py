@@ -156,3 +156,60 @@ def test_gate_start_moves_by_the_error_then_along_the_secant():
     tried = [(0.512, 0.5 * (0.512 - 0.5104)), (0.511, 0.5 * (0.511 - 0.5104))]
     assert whole.corrected_start(tried) == pytest.approx(0.5104)
     assert whole.corrected_start(tried[::-1]) == pytest.approx(0.5104)
+
+
+# ---------------------------------------------------------------- names inside the core
+
+FLAT_CORE = """.subckt ossra_core vdd vss en hold b0 b1 b2 vctrl iref outp outn tp tn
+X3 vdd xtail_gate xtail_mid vdd sky130_fd_pr__pfet_01v8 w=320 l=1
+X7 xtail_mid iref top xtail_mid sky130_fd_pr__pfet_01v8 w=320 l=0.5
+X9 xpair_enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X11 outp xbuf_mp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15
+X12 vdd xbuf_mn outn vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15
+X14 xbuf_qp xbuf_mp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+X13 xbuf_mn xbuf_gaten vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Cw0 tp vss 10f
+.ends ossra_core
+"""
+
+SCHEMATIC_CORE = (SCHEMATIC_TAIL + """.subckt vco_buffer vdd vss en tp tn outp outn
+xstbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xs2pn outp mp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
+xs2pp outp mp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15
+.ends vco_buffer
+.subckt ossra_core vdd vss en hold b0 b1 b2 vctrl iref outp outn tp tn
+xpair   vdd vss top tp tn en        vco_pair
+xtail   vdd vss iref top            vco_tail
+xbuf    vdd vss en tp tn outp outn  vco_buffer
+.ends ossra_core
+""")
+
+
+def test_flat_core_names():
+    names = whole.read_core_names(FLAT_CORE)
+    assert names.flat and names.node("gate") == "xdut.xcore.xtail_gate" and names.node("top") == "xdut.xcore.top"
+    assert names.tail == {"tail": "@m.xdut.xcore.x3.msky130_fd_pr__pfet_01v8",
+                          "cascode": "@m.xdut.xcore.x7.msky130_fd_pr__pfet_01v8"}
+    assert names.buffer == ("@m.xdut.xcore.x11.msky130_fd_pr__pfet_01v8", "@m.xdut.xcore.x12.msky130_fd_pr__pfet_01v8",
+                            "@m.xdut.xcore.x14.msky130_fd_pr__pfet_01v8")
+
+
+def test_schematic_core_names():
+    names = whole.read_core_names(SCHEMATIC_CORE)
+    assert not names.flat and names.node("mid") == "xdut.xcore.xtail.mid"
+    assert names.tail["tail"] == "@m.xdut.xcore.xtail.xmtail01.msky130_fd_pr__pfet_01v8"
+    assert names.buffer == ("@m.xdut.xcore.xbuf.xstbp.msky130_fd_pr__pfet_01v8",
+                            "@m.xdut.xcore.xbuf.xs2pp.msky130_fd_pr__pfet_01v8")
+
+
+@pytest.mark.parametrize("text", [SCHEMATIC_TAIL, FLAT_CORE.replace("X7 xtail_mid iref top", "X7 xtail_mid iref tn")])
+def test_core_without_its_names_fails(text):
+    with pytest.raises(whole.NetlistError):
+        whole.read_core_names(text)
+
+
+def test_deck_presets_inner_nodes_by_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FLAT_CORE)
+    lines, _ = whole.deck(whole.Setting(vdd=VDD, top_ic=1.3, gate_ic=0.7), "header.spice", netlist)
+    assert ".ic v(xdut.xcore.top)=1.300000 v(xdut.xcore.xtail_gate)=0.700000" in lines

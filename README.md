@@ -30,24 +30,24 @@ A digital band-select calibration, `ossra_cal`, brings the band up on its own. I
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/ossra.toml` at the five corners (tt 1.80 V 27 C, ss_cold and ss_hot 1.71 V, ff_cold and ff_hot 1.89 V, at -40 C and 105 C), and the worst corner is named. The whole-circuit benches run on the extracted core: the pair, varactor, bank, tail and vco_hold drawn in Magic and extracted with their wiring capacitance, with the buffer's schematic (estimated loads) and the coil's lumped model. The block rows run on each block's extraction alone. The model and noise benches take their parameters from block runs on the same extracted netlists, and the phase noise is an estimate from Leeson's form with the core's `.noise` at bias. signoff's own table reads "met on the schematic" for the whole-circuit rows, because the buffer and the coil have no layout and so enter those runs as a schematic and a model. The Source column below names the drawn part that the figure stands on. `signoff run signoff/ossra.toml` ends SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives every figure at every corner with its source.
+The figures below come from `signoff run signoff/ossra.toml` at the five corners (tt 1.80 V 27 C, ss_cold and ss_hot 1.71 V, ff_cold and ff_hot 1.89 V, at -40 C and 105 C), and the worst corner is named. The whole-circuit benches run on the flat extraction of the assembled macro `ossra_core`, every block drawn in Magic and wired, with the coil's lumped model outside it. The block rows run on each block's own extraction. The model and noise benches take their parameters from block runs on those extractions, with the assembly's wiring from an AC run of the flat extraction, and the phase noise is an estimate from Leeson's form with the core's `.noise` at bias. signoff's own table reads "met on the schematic" for the whole-circuit rows, because the coil has no layout and enters those runs as a model. The Source column below names the drawn part that the figure stands on. `signoff run signoff/ossra.toml` ends SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives every figure at every corner with its source.
 
 | Row                                   | Limit                    | Result                           | Bench and corner            | Source    |
 |---------------------------------------|--------------------------|----------------------------------|-----------------------------|-----------|
-| Frequency, code 4, 0.9 V              | 2400 to 2483.5 MHz at tt | 2447.2 MHz                       | osc, tt                     | extracted |
-| Frequency, code 4, 0.9 V, all corners | 2200 to 2700 MHz         | 2405.7 to 2463.0 MHz             | osc, ss_hot and ff_cold     | extracted |
-| Lowest frequency, all codes           | at most 2400 MHz         | 2332.2 MHz                       | bands, ff_cold              | extracted |
-| Highest frequency, all codes          | at least 2483.5 MHz      | 2592.4 MHz                       | bands, ff_hot               | extracted |
-| Overlap of adjacent codes             | at least 1 MHz           | 28.7 MHz                         | bands, ss_cold              | extracted |
-| Overlap of codes 3 and 4, mismatch    | at least 1 MHz           | 45.2 MHz, worst of 10 samples    | msb, tt                     | extracted |
-| Start-up to 90% of the swing          | at most 1000 ns          | 7.87 ns                          | osc, ss_cold                | extracted |
-| Buffer output, peak differential      | at least 400 mV          | 1749 mV                          | osc, ss_hot                 | extracted |
-| Pushing, code 4, 0.9 V                | at most 20 MHz/V         | 4.4 MHz/V                        | pushing, ss_hot             | extracted |
-| Pushing, stretch                      | at most 8 MHz/V          | 4.4 MHz/V, met                   | pushing, ss_hot             | extracted |
-| Supply current                        | at most 7 mA at tt       | 1.90 mA                          | osc, tt                     | extracted |
+| Frequency, code 4, 0.9 V              | 2400 to 2483.5 MHz at tt | 2446.5 MHz                       | osc, tt                     | extracted |
+| Frequency, code 4, 0.9 V, all corners | 2200 to 2700 MHz         | 2401.4 to 2464.6 MHz             | osc, ss_hot and ff_cold     | extracted |
+| Lowest frequency, all codes           | at most 2400 MHz         | 2337.3 MHz                       | bands, ff_cold              | extracted |
+| Highest frequency, all codes          | at least 2483.5 MHz      | 2587.9 MHz                       | bands, ff_hot               | extracted |
+| Overlap of adjacent codes             | at least 1 MHz           | 28.3 MHz                         | bands, ss_cold              | extracted |
+| Overlap of codes 3 and 4, mismatch    | at least 1 MHz           | 44.1 MHz, worst of 10 samples    | msb, tt                     | extracted |
+| Start-up to 90% of the swing          | at most 1000 ns          | 5.42 ns                          | osc, ss_cold                | extracted |
+| Buffer output, peak differential      | at least 400 mV          | 1826 mV                          | osc, ss_hot                 | extracted |
+| Pushing, code 4, 0.9 V                | at most 20 MHz/V         | 6.0 MHz/V                        | pushing, ss_hot             | extracted |
+| Pushing, stretch                      | at most 8 MHz/V          | 6.0 MHz/V, met                   | pushing, ss_hot             | extracted |
+| Supply current                        | at most 7 mA at tt       | 2.26 mA                          | osc, tt                     | extracted |
 | Phase noise at 1 MHz, estimate        | at most -110 dBc/Hz      | -113.4 dBc/Hz                    | noise, ss_hot               | model     |
 | Phase noise, stretch                  | at most -117 dBc/Hz      | -113.4 dBc/Hz, missed            | noise, ss_hot               | model     |
-| Model against transistors, 8 codes    | within 0.5% at tt        | 0.079%                           | model, tt                   | model     |
+| Model against transistors, 8 codes    | within 0.5% at tt        | 0.101%                           | model, tt                   | model     |
 | Calibration, 2400 to 2483 MHz         | no wrong code            | 0 failures at every corner       | cal, every corner           | model, RTL |
 | Calibration logic, directed cases     | no failure               | 0 failures, 2128 checks          | logic                       | RTL       |
 | Calibration logic, outputs from reset | no x or z                | 0                                | logic                       | RTL       |
@@ -59,40 +59,61 @@ The project's own rows are met at every corner, on the same runs:
 
 | Row                                          | Limit               | Worst                      |
 |----------------------------------------------|---------------------|----------------------------|
-| Tail stack V_SD while oscillating            | at least 150 mV     | 370 mV, ss_cold            |
+| Tail stack V_SD while oscillating            | at least 150 mV     | 371 mV, ss_cold            |
 | Mtail's V_SD over its V_dsat, over the cycle | at least 25 mV      | 78 mV, ff_cold             |
-| Cascode's V_SD over its V_dsat, over the cycle | at least 25 mV    | 116 mV, ss_cold            |
-| Tail gate against Mref's, measured windows   | at most 1 mV        | 0.30 mV, bands at ss_cold  |
+| Cascode's V_SD over its V_dsat, over the cycle | at least 25 mV    | 118 mV, ss_cold            |
+| Tail gate against Mref's, measured windows   | at most 1 mV        | 0.31 mV, step at ss_cold   |
 | Tail filter corner, tail alone               | 0.8 to 1.25 MHz     | 0.82 MHz, ss_hot           |
 | Varactor range, varactor alone               | at least 67 fF      | 75.9 fF, ss_cold           |
 | 2f0 ripple on vctrl                          | at most 10 mV       | 2.7 mV, ff_cold            |
 | Bank off-plate bias, on plate, on-state Q    | -300 mV, 100 mV, 15 | 337 mV, 34.8 mV, 21.0      |
-| Coil self-resonance                          | at least 7.33 GHz   | 9.27 GHz                   |
-| Buffer outputs, low and high level           | under 10%, over 90% of vdd | -0.5% and 101.7%, ff_hot and ss_hot |
-| Buffer duty cycle                            | 40 to 60%           | 49.5%, ff_cold             |
+| Coil self-resonance                          | at least 7.33 GHz   | 9.24 GHz                   |
+| Buffer outputs, low and high level           | under 10%, over 90% of vdd | -1.5% and 103.5%, ff_hot |
+| Buffer duty cycle                            | 40 to 60%           | 46.9%, ss_cold             |
 | Buffer outputs settled after enable          | at most 1000 ns     | 15 ns, ss_hot              |
-| Buffer alone, swing and duty cycle           | 400 mV, 40 to 60%   | 1584 mV and 46.3%, ss_cold    |
-| Pair's conductance against the coil's, ss_cold | at least 2.5      | 5.0                        |
-| Supply step, 20 to 60 ns after (stretch)     | at most 20 MHz/V    | 9.4 MHz/V, ss_cold, met    |
-| Calibration margin, least reach left         | at least 5 MHz      | 12.9 MHz, ss_cold          |
+| Buffer's current with en low                 | at most 40 uA       | 28.2 uA, ff_cold           |
+| Buffer alone, swing and duty cycle           | 400 mV, 40 to 60%   | 1822 mV, ss_hot, and 52.3%, ss_cold |
+| Pair's conductance against the coil's, ss_cold | at least 2.5      | 5.4                        |
+| Supply step, 20 to 60 ns after (stretch)     | at most 20 MHz/V    | 10.8 MHz/V, ss_cold, met   |
+| Calibration margin, least reach left         | at least 5 MHz      | 11.8 MHz, ff_cold          |
 | Calibration time at 32 MHz, wait_sel 0       | at most 60 us       | 50.38 us                   |
 | Hold settled within 5 mV, bench's loop filter | at most 13 us       | 12.58 us, ss_hot           |
+| Assembled core's tank swing from rest        | at least 600 mV     | 1063 mV, ss_hot            |
 | Hold level                                   | 61.5 to 62.5% of vdd | 61.94 to 62.07%           |
 | Hold divider current                         | at most 200 uA      | 198.8 uA, ff_cold          |
 | vctrl leakage with hold low                  | at most 1 nA        | 0.36 nA, ff_hot            |
 
-The buffer draws 19 to 28 uA with en low, and the whole IP 216 to 320 uA, most of it Mref's 100 uA and the set band bits' bias resistors (osc, standby operating point). Each drawn block's configuration (`signoff/vco_pair.toml`, `vco_varactor.toml`, `vco_bank.toml`, `vco_tail.toml`, `vco_hold.toml`) ends SIGNOFF PASS with zero DRC errors, an LVS match and its row at every corner. The core takes 0.032 mm2, and ossra_cal 880 cells in 8089 um2 of sky130_fd_sc_hd (flow). Outside CI, `make cal-transistors CHANNEL=2457` ran the hardened ossra_cal through ngspice's d_cosim on the extracted core and vco_hold at tt with scaled clocks. It ended on code 3 with no count_error, the cal bench's code, in 1610.5 reference periods, with band changes settled within 6.1 ns (datasheet section 5.7). The 2420 MHz channel was run only on the earlier logic, before the tail's cascode and the met4 and met5 coil. `doc/design_review.rst` has the review's cases, the layout and its run time, and the corner crossings.
+The buffer draws 19 to 28 uA with en low, and the whole IP 216 to 319 uA, most of it Mref's 100 uA and the set band bits' bias resistors (osc, standby operating point). Each drawn block's configuration (`signoff/vco_pair.toml`, `vco_varactor.toml`, `vco_bank.toml`, `vco_tail.toml`, `vco_buffer.toml`, `vco_hold.toml`) and the assembly's (`signoff/ossra_core.toml`, with its LEF) end SIGNOFF PASS with zero DRC errors, an LVS match and their rows at every corner. The assembled macro takes 184.5 by 374.7 um (0.069 mm2) against 0.033 mm2 for its six blocks, and ossra_cal 175.3 by 175.3 um with 880 cells in 8089 um2 of sky130_fd_sc_hd (flow). Outside CI, `make cal-transistors CHANNEL=2457` ran the hardened ossra_cal through ngspice's d_cosim on the extracted blocks and vco_hold at tt with scaled clocks, before the macro was assembled. It ended on code 3 with no count_error, the cal bench's code, in 1610.5 reference periods, with band changes settled within 6.1 ns (datasheet section 5.7). The 2420 MHz channel was run only on the earlier logic, before the tail's cascode and the met4 and met5 coil. `doc/design_review.rst` has the review's cases, the layout and its run time, and the corner crossings.
+
+The IP ships as one hard macro, `ossra_core`, with the coil outside it. The table gives each part's views and where each comes from. Extracted netlists, GDS, LEF and Liberty are written into `build/` by the commands of section 3 and are not committed.
+
+| Part          | Schematic or RTL            | Layout                   | Extracted                          | Model or abstract                         |
+|---------------|-----------------------------|--------------------------|------------------------------------|-------------------------------------------|
+| vco_pair      | `circuit/vco_pair.sp`       | `layout/vco_pair.tcl`    | own configuration, merged netlist  | block run in the first-harmonic model     |
+| vco_varactor  | `circuit/vco_varactor.sp`   | `layout/vco_varactor.tcl`| own configuration, merged netlist  | block run in the model                    |
+| vco_bank      | `circuit/vco_bank.sp`       | `layout/vco_bank.tcl`    | own configuration, merged netlist  | block run in the model                    |
+| vco_tail      | `circuit/vco_tail.sp`       | `layout/vco_tail.tcl`    | own configuration, merged netlist  | block run in the model                    |
+| vco_buffer    | `circuit/vco_buffer.sp`     | `layout/vco_buffer.tcl`  | own configuration, merged netlist  | block run in the model                    |
+| vco_hold      | `circuit/vco_hold.sp`       | `layout/vco_hold.tcl`    | own configuration, merged netlist  | hold level in the cal bench               |
+| ossra_core    | `circuit/ossra_core.sp`     | `layout/ossra_core.tcl`  | flat, for the whole-circuit benches | LEF from Magic; wiring in the model       |
+| coil          | `circuit/coil.sp`, generated | not drawn               | none                               | the sizer's pi-model                      |
+
+The calibration logic has its views from the kit's stock flow, each checked by the flow bench.
+
+| Part      | RTL    | Gates                   | GDS                     | LEF                         | Liberty                                   |
+|-----------|--------|-------------------------|-------------------------|-----------------------------|-------------------------------------------|
+| ossra_cal | `rtl/` | Yosys netlist, `make flow` | `6_final.gds`, `make flow` | `ossra_cal.lef`, `make flow` | `ossra_cal_slow.lib` and `ossra_cal_fast.lib`, `make flow` |
 
 ## 3 Running it
 
-Two commands do the whole set-up on a fresh machine of the project's kind (ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the path). The first draws and extracts the five core blocks, then runs the main job, the whole circuit at the typical corner, and prints its frequency, swing, supply current and start-up time. The second runs the tests. It draws the core blocks, extracts them with Magic through `signoff extract`, merges each device's fingers and checks that tp, tn, the tail gate, the reference gate, the cascode's source and vctrl keep Magic's capacitance within 1 fF. It then regenerates the coil and compares it with the committed one, runs pytest, and runs `signoff run` on each configuration in `signoff/`, printing each bench's wall time.
+Two commands do the whole set-up on a fresh machine of the project's kind (ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` on the path). The first draws the six core blocks and assembles them into `ossra_core`, extracts them, then runs the main job, the whole circuit at the typical corner, and prints its frequency, swing, supply current and start-up time. The second runs the tests. It draws the blocks and the assembly, extracts them with Magic through `signoff extract`, merges each device's fingers and checks that tp, tn, the tail gate, the reference gate, the cascode's source and vctrl keep Magic's capacitance within 1 fF, and that the model's reading of the assembly's wiring agrees with the blocks' own runs within 1 fF. It then regenerates the coil and compares it with the committed one, runs pytest, and runs `signoff run` on each configuration in `signoff/`, printing each bench's wall time.
 
 ```
 make osc
 make check
 ```
 
-`.ci/run` installs the system packages, calls `make check` and prints the run's wall and CPU time. `signoff run signoff/ossra.toml` also runs the calibration logic's bench in Icarus, the cal bench on the model and `make flow`, which takes ossra_cal through the kit's stock OpenROAD flow into `build/flow`. Outside CI, `make crossings` runs the corner crossings, `make hold-level` the calibration margin against the hold level's share of vdd, and `make cal-transistors` a calibration through ngspice's d_cosim on the extracted core (both channels, or one with `CHANNEL=MHZ`), and `make plots` and `make layout-pictures` remake the datasheet's plots from the last `signoff run signoff/ossra.toml`.
+`.ci/run` installs the system packages, calls `make check` and prints the run's wall and CPU time. `signoff run signoff/ossra.toml` also runs the calibration logic's bench in Icarus, the cal bench on the model and `make flow`, which takes ossra_cal through the kit's stock OpenROAD flow into `build/flow` and writes its LEF and its slow and fast Liberty there. `make layout` writes the macro's GDS and LEF into `build/layout`. Outside CI, `make crossings` runs the corner crossings, `make hold-level` the calibration margin against the hold level's share of vdd, and `make cal-transistors` a calibration through ngspice's d_cosim on the extracted core (both channels, or one with `CHANNEL=MHZ`), and `make plots` and `make layout-pictures` remake the datasheet's plots from the last `signoff run signoff/ossra.toml`.
 
 ## 4 Ports
 
@@ -144,7 +165,7 @@ The project needs these tools.
 |---------------|------------------------------------------------------------------------|
 | signoff       | the project's sign-off; its last line is the verdict                   |
 | ngspice 45    | every simulation                                                       |
-| Magic 8.3     | layout of the five core blocks from the kit's device generators        |
+| Magic 8.3     | layout of the six core blocks from the kit's device generators, the assembly and its LEF |
 | netgen 1.5    | layout against schematic, through `signoff`                            |
 | KLayout 0.30  | the kit's DRC deck, through `signoff`                                  |
 | SKY130 PDK    | device models, generators and rules, under `$PDK_ROOT/sky130A`         |
@@ -163,11 +184,11 @@ Only SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that ever
 | `circuit/`           | one hand-written subcircuit a block, the generated coil, the top level |
 | `rtl/`               | ossra_cal, one SystemVerilog module a file                             |
 | `flow/`              | ossra_cal's flow settings, constraints and script                      |
-| `layout/`            | one Magic script a drawn block (pair, varactor, bank, tail, hold)      |
+| `layout/`            | one Magic script a drawn block (pair, varactor, bank, tail, buffer, hold) and the assembly |
 | `benches/`           | block decks, the whole-circuit command benches, and the logic, cal and flow benches with their SystemVerilog testbenches |
 | `ossra/`             | coil sizer, first-harmonic model, core noise and Leeson's estimate, frequency meter, pushing extractor, whole-circuit runs, finger merge and its capacitance check, the cal bench's judge, the flow's report reader and the Icarus compile of ossra_cal with a testbench |
 | `ossra/tank.toml`    | the sizer's inputs                                                     |
-| `signoff/`           | sign-off configurations (the VCO and each drawn block), the locked limits' copy and the pending list |
+| `signoff/`           | sign-off configurations (the VCO, the assembled macro and each drawn block), the locked limits' copy and the pending list |
 | `sweeps/`            | the corner crossings, the hold-level sweep and the transistor calibration, outside CI |
 | `tests/`             | pytest cases, their input files and the planted faults                 |
 | `doc/`               | datasheet, design review, design failures, attempts on rows, and the plots with their scripts |

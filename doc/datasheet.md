@@ -6,7 +6,7 @@
 
 ## 1 Description
 
-Ossra is an LC voltage-controlled oscillator for the 2400 to 2483.5 MHz ISM band, built on SKY130 for a wireless sensor-node chip whose supply it shares with logic. A complementary cross-coupled pair drives a tank made of a square spiral on met4 joined under met5, inversion-mode nfet varactors on the control voltage and a 3-bit binary MIM band bank. A long-channel PMOS mirror with a cascode on its drain feeds the pair, with a 1 MHz filter on the mirror's gate, and a two-stage inverter buffer, AC-coupled to the tank, drives the divider input. The coil's geometry comes from the project's geometric-programming sizer (*Optimization of Inductor Circuits via Geometric Programming*, sections 3 to 7) and enters the circuit as a lumped pi-model. A digital band-select calibration, `ossra_cal`, picks the band code for a channel while `vco_hold` ties vctrl to 0.62 of vdd (section 5).
+Ossra is an LC voltage-controlled oscillator for the 2400 to 2483.5 MHz ISM band, built on SKY130 for a wireless sensor-node chip whose supply it shares with logic. A complementary cross-coupled pair drives a tank made of a square spiral on met4 joined under met5, inversion-mode nfet varactors on the control voltage and a 3-bit binary MIM band bank. A long-channel PMOS mirror with a cascode on its drain feeds the pair, with a 1 MHz filter on the mirror's gate, and a three-stage inverter buffer, AC-coupled to the tank, drives the divider input. Every block but the coil is drawn and assembled into one hard macro, `ossra_core` (section 7). The coil's geometry comes from the project's geometric-programming sizer (*Optimization of Inductor Circuits via Geometric Programming*, sections 3 to 7) and enters the circuit as a lumped pi-model. A digital band-select calibration, `ossra_cal`, picks the band code for a channel while `vco_hold` ties vctrl to 0.62 of vdd (section 5).
 
 ```
  vdd ──┬──────────────────────────────────────────────────────┐
@@ -32,12 +32,12 @@ Ossra is an LC voltage-controlled oscillator for the 2400 to 2483.5 MHz ISM band
 
 All figures are untrimmed. The band code is the only selection, and no other setting is adjusted per corner or per part. Each figure carries one of three source tags:
 
-- **extracted**: the whole circuit or a block on the extracted core. The pair, varactor, bank, tail and vco_hold are drawn in Magic and extracted with their wiring capacitance. The buffer is simulated from its schematic with estimated routing loads, and the coil is the sizer's lumped model.
-- **schematic**: a block that is not drawn (the buffer alone, the coil model).
-- **model**: the first-harmonic model of `ossra/model.py`, whose parameters come from block runs on the same extracted netlists at the same corner.
+- **extracted**: the whole circuit on the assembled macro's flat extraction, with the wiring between blocks, or a block on its own extraction. Magic extracts capacitance only. The coil is the sizer's lumped model, with an estimate of 15 fF a side for its leads.
+- **schematic**: the coil model alone.
+- **model**: the first-harmonic model of `ossra/model.py`, whose parameters come from block runs on the blocks' own extractions at the same corner, with the assembly's wiring from an AC run of the flat extraction against the same core built from its blocks.
 - **RTL** and **routed**: ossra_cal in Icarus, and ossra_cal after the kit's stock OpenROAD flow, timed in OpenSTA on the flow's own extraction.
 
-signoff's report reads "met on the schematic" for every whole-circuit row, because the buffer and the coil are not drawn and enter those runs as a schematic and a model. The tag **extracted** names the drawn core that those figures stand on.
+signoff's report reads "met on the schematic" for every whole-circuit row, because the coil is not drawn and enters those runs as a model. The tag **extracted** names the drawn macro that those figures stand on.
 
 The phase noise is an estimate. It uses Leeson's form with the tank's Q and the active core's short-circuit noise current from an ngspice `.noise` run at the DC operating point. It is not a periodic noise analysis, so it leaves out the cyclostationary shaping of the devices' noise and the upconversion of flicker noise.
 
@@ -89,29 +89,29 @@ The table gives the frequency at code 4 and 0.9 V and the reach of all eight cod
 
 | Figure                                   | tt     | ss_cold | ss_hot | ff_cold | ff_hot | Limit                      | Source, bench |
 |------------------------------------------|--------|---------|--------|---------|--------|----------------------------|---------------|
-| Frequency, code 4, 0.9 V (MHz)           | 2447.2 | 2441.3  | 2405.7 | 2463.0  | 2434.3 | 2400 to 2483.5 at tt       | extracted, osc |
-| Lowest frequency, code 7, 1.5 V (MHz)    | 2295.3 | 2274.8  | 2229.0 | 2332.2  | 2300.3 | at most 2400               | extracted, bands |
-| Highest frequency, code 0, 0.3 V (MHz)   | 2628.9 | 2644.8  | 2619.8 | 2614.7  | 2592.4 | at least 2483.5            | extracted, bands |
-| Least overlap of adjacent codes (MHz)    | 42.3   | 28.7    | 37.6   | 42.3    | 53.6   | at least 1                 | extracted, bands |
+| Frequency, code 4, 0.9 V (MHz)           | 2446.5 | 2439.8  | 2401.4 | 2464.6  | 2435.5 | 2400 to 2483.5 at tt       | extracted, osc |
+| Lowest frequency, code 7, 1.5 V (MHz)    | 2298.5 | 2277.7  | 2228.3 | 2337.3  | 2305.0 | at most 2400               | extracted, bands |
+| Highest frequency, code 0, 0.3 V (MHz)   | 2621.4 | 2635.9  | 2607.8 | 2611.2  | 2587.9 | at least 2483.5            | extracted, bands |
+| Least overlap of adjacent codes (MHz)    | 41.5   | 28.3    | 36.2   | 41.4    | 52.1   | at least 1                 | extracted, bands |
 | 2f0 ripple on vctrl (mV)                 | 1.9    | 2.2     | 1.2    | 2.7     | 1.6    | at most 10 (own row)       | extracted, bands |
-| Code 4 range, 1.5 to 0.3 V (MHz)         | 2391.5 to 2471.5 | 2387.0 to 2458.6 | 2344.9 to 2428.7 | 2412.5 to 2486.0 | 2379.3 to 2464.8 |  | extracted, bands |
-| Mean tuning gain over 0.3 to 1.5 V, code 4 (MHz/V) | -66.7 | -59.6 | -69.8 | -61.2 | -71.2 |               | extracted, bands |
-| Mean tuning gain, codes 7 to 0 (MHz/V)   | -61.1 to -75.7 | -53.8 to -69.3 | -62.4 to -81.7 | -56.8 to -68.3 | -65.9 to -79.4 | | extracted, bands |
+| Code 4 range, 1.5 to 0.3 V (MHz)         | 2391.9 to 2469.7 | 2386.7 to 2456.5 | 2341.7 to 2422.9 | 2415.4 to 2486.8 | 2381.7 to 2464.7 |  | extracted, bands |
+| Mean tuning gain over 0.3 to 1.5 V, code 4 (MHz/V) | -64.9 | -58.1 | -67.7 | -59.6 | -69.1 |               | extracted, bands |
+| Mean tuning gain, codes 7 to 0 (MHz/V)   | -59.6 to -73.3 | -52.7 to -67.0 | -60.6 to -78.8 | -55.5 to -66.2 | -64.2 to -76.7 | | extracted, bands |
 
-Under mismatch, codes 3 and 4 overlap by 45.2 to 45.8 MHz in ten samples with fixed seeds at tt (extracted, `msb`, limit at least 1 MHz).
+Under mismatch, codes 3 and 4 overlap by 44.1 to 44.7 MHz in ten samples with fixed seeds at tt (extracted, `msb`, limit at least 1 MHz).
 
 The model gives each code's tuning gain at 0.9 V and its range over 0.3 to 1.5 V at tt (model, `signoff sim signoff/ossra.toml model --corner tt`). The tuning gain is taken with the swing held at its 0.9 V value.
 
 | Code | Frequency at 0.9 V (MHz) | Tuning gain (MHz/V) | Range over 0.3 to 1.5 V (MHz) | Differential swing (mV) |
 |------|--------------------------|---------------------|-------------------------------|-------------------------|
-| 0    | 2602.3                   | -99.5               | 2540.5 to 2631.3              | 1214                    |
-| 1    | 2561.7                   | -96.4               | 2501.5 to 2589.4              | 1190                    |
-| 2    | 2522.3                   | -93.4               | 2464.1 to 2549.2              | 1168                    |
-| 3    | 2485.0                   | -90.8               | 2428.1 to 2510.6              | 1143                    |
-| 4    | 2449.0                   | -88.1               | 2393.4 to 2473.6              | 1121                    |
-| 5    | 2414.5                   | -85.6               | 2360.0 to 2437.9              | 1100                    |
-| 6    | 2381.1                   | -83.3               | 2327.8 to 2403.5              | 1077                    |
-| 7    | 2348.8                   | -81.1               | 2296.8 to 2370.3              | 1056                    |
+| 0    | 2596.6                   | -96.3               | 2536.4 to 2624.2              | 1190                    |
+| 1    | 2557.1                   | -93.3               | 2498.8 to 2584.0              | 1167                    |
+| 2    | 2519.7                   | -90.7               | 2462.7 to 2545.3              | 1144                    |
+| 3    | 2483.6                   | -88.2               | 2427.9 to 2508.1              | 1119                    |
+| 4    | 2448.8                   | -85.8               | 2394.3 to 2472.4              | 1097                    |
+| 5    | 2415.4                   | -83.4               | 2361.9 to 2437.8              | 1076                    |
+| 6    | 2382.8                   | -81.3               | 2330.7 to 2404.5              | 1053                    |
+| 7    | 2351.5                   | -79.2               | 2300.5 to 2372.3              | 1032                    |
 
 ![Frequency against vctrl for the eight codes at tt: model lines and extracted-transistor points](figures/tuning_tt.png)
 
@@ -119,28 +119,28 @@ The plot is made by `make plots` (`doc/figures/tuning.py`) from the typical-corn
 
 ### 4.2 Model against transistors
 
-The model finds the frequency as the zero of Im Y across tp and tn, with the coil's whole pi-network, each block's first-harmonic conductance and capacitance from its own run, and the top level's routing loads. Each block sits across one ideal drive of the tank's swing, with the common mode floating so that the blocks set it together. The drive carries the tank's third harmonic as well as the fundamental, because at the largest swing the third harmonic's reactive energy lowers the frequency by a few tenths of a percent. The swing is where the core's first-harmonic conductance cancels the tank's loss, found by iteration with the capacitances and the third harmonic. The bound min((4/pi) I_tail R_p, V(top)) is printed beside it and reads 903 to 1073 mV at tt, under the balance's 1056 to 1214 mV, because the core's first-harmonic current exceeds (4/pi) I_tail.
+The model finds the frequency as the zero of Im Y across tp and tn, with the coil's whole pi-network, the underpass's capacitance on tn among it, each block's first-harmonic conductance and capacitance from its own run, and the routing loads. The routing loads are the coil leads' estimate of the top level and the wiring that the assembly adds on tp, tn, top, outp and outn. The wiring is the flat extraction's node capacitance less that of the same core built from its blocks, from one AC run near the oscillating point at the model's corner (45.6 fF on tp, 46.0 fF on tn, 12.7 fF on top and 2.2 to 2.3 fF on outp and outn at tt, `make extract`). The extraction's capacitors alone make 28.6 fF of it on tp, and the rest is the flat extraction's larger share of diffusion on the varactor's devices. Each block sits across one ideal drive of the tank's swing, with the common mode floating so that the blocks set it together. The drive carries the tank's third harmonic as well as the fundamental, because at the largest swing the third harmonic's reactive energy lowers the frequency by a few tenths of a percent. The swing is where the core's first-harmonic conductance cancels the tank's loss, found by iteration with the capacitances and the third harmonic. The bound min((4/pi) I_tail R_p, V(top)) is printed beside it and reads 874 to 1036 mV at tt, under the balance's 1032 to 1190 mV, because the core's first-harmonic current exceeds (4/pi) I_tail.
 
 The table compares the model with the whole extracted circuit at the eight codes and 0.9 V at tt (`signoff sim signoff/ossra.toml model --corner tt`). The specification allows at most 0.5%.
 
 | Code | Model (MHz) | Transistors (MHz) | Error   |
 |------|-------------|-------------------|---------|
-| 0    | 2602.287    | 2600.376          | +0.074% |
-| 1    | 2561.650    | 2559.719          | +0.075% |
-| 2    | 2522.331    | 2520.709          | +0.064% |
-| 3    | 2484.980    | 2483.241          | +0.070% |
-| 4    | 2449.020    | 2447.244          | +0.073% |
-| 5    | 2414.491    | 2412.577          | +0.079% |
-| 6    | 2381.069    | 2379.180          | +0.079% |
-| 7    | 2348.799    | 2346.973          | +0.078% |
+| 0    | 2596.575    | 2594.170          | +0.093% |
+| 1    | 2557.117    | 2555.066          | +0.080% |
+| 2    | 2519.651    | 2517.485          | +0.086% |
+| 3    | 2483.607    | 2481.329          | +0.092% |
+| 4    | 2448.837    | 2446.499          | +0.096% |
+| 5    | 2415.392    | 2412.943          | +0.101% |
+| 6    | 2382.833    | 2380.567          | +0.095% |
+| 7    | 2351.477    | 2349.296          | +0.093% |
 
-The largest error is 0.079% (model, `model_agreement`, tt). At every corner the cal bench prints the model's code 4 at 0.9 V, and the table sets it beside osc's (model from `signoff sim signoff/ossra.toml cal --corner CORNER`, transistors from the osc bench on the extracted core).
+The largest error is 0.101% (model, `model_agreement`, tt). At every corner the cal bench prints the model's code 4 at 0.9 V, and the table sets it beside osc's (model from `signoff sim signoff/ossra.toml cal --corner CORNER`, transistors from the osc bench on the extracted core).
 
 | Figure                               | tt     | ss_cold | ss_hot | ff_cold | ff_hot |
 |--------------------------------------|--------|---------|--------|---------|--------|
-| Model, code 4, 0.9 V (MHz)           | 2449.0 | 2442.8  | 2406.4 | 2466.5  | 2435.3 |
-| Transistors, code 4, 0.9 V (MHz)     | 2447.2 | 2441.3  | 2405.7 | 2463.0  | 2434.3 |
-| Error                                | +0.073% | +0.062% | +0.030% | +0.140% | +0.042% |
+| Model, code 4, 0.9 V (MHz)           | 2448.9 | 2441.4  | 2403.0 | 2468.3  | 2437.4 |
+| Transistors, code 4, 0.9 V (MHz)     | 2446.5 | 2439.8  | 2401.4 | 2464.6  | 2435.5 |
+| Error                                | +0.10% | +0.07%  | +0.07% | +0.15%  | +0.08% |
 
 ### 4.3 Swing, start-up and current
 
@@ -148,22 +148,23 @@ The table gives the tank and output levels while oscillating at code 4 and 0.9 V
 
 | Figure                                         | tt     | ss_cold | ss_hot | ff_cold | ff_hot | Limit                        |
 |------------------------------------------------|--------|---------|--------|---------|--------|------------------------------|
-| Tank swing, peak differential (mV)             | 1091   | 1184    | 853    | 1295    | 981    |                              |
-| Buffer output, peak differential (mV)          | 1864   | 1826    | 1749   | 1954    | 1928   | at least 400                 |
-| Output low level, highest side (% of vdd)      | -1.0   | -2.5    | -0.7   | -0.9    | -0.5   | under 10 (own row)           |
-| Output high level, lowest side (% of vdd)      | 102.6  | 104.3   | 101.7  | 102.7   | 101.7  | over 90 (own row)            |
-| Duty cycle, side furthest from half (%)        | 50.7   | 51.0    | 50.5   | 49.5    | 50.1   | 40 to 60 (own row)           |
-| Start-up, en to 90% of the swing (ns)          | 2.33   | 7.87    | 3.28   | 1.64    | 2.04   | at most 1000                 |
-| Outputs settled after en (ns)                  | 10     | 10      | 15     | 5       | 10     | at most 1000 (own row)       |
-| Supply current while oscillating (mA)          | 1.90   | 1.80    | 1.83   | 1.93    | 2.08   | at most 7 at tt              |
-| Supply current with en low (uA)                | 260    | 216     | 239    | 291     | 320    |                              |
-| Least V_SD of the tail stack over the cycle (mV) | 568  | 370     | 495    | 588     | 781    | at least 150 (own row)       |
+| Tank swing, peak differential (mV)             | 1068   | 1160    | 823    | 1281    | 961    |                              |
+| Buffer output, peak differential (mV)          | 1928   | 1873    | 1826   | 2007    | 1982   | at least 400                 |
+| Output low level, highest side (% of vdd)      | -2.4   | -4.4    | -2.2   | -1.8    | -1.5   | under 10 (own row)           |
+| Output high level, lowest side (% of vdd)      | 104.9  | 106.4   | 104.6  | 104.7   | 103.5  | over 90 (own row)            |
+| Duty cycle, side furthest from half (%)        | 48.3   | 46.9    | 49.1   | 47.4    | 49.5   | 40 to 60 (own row)           |
+| Start-up, en to 90% of the swing (ns)          | 1.84   | 5.42    | 2.35   | 1.35    | 1.38   | at most 1000                 |
+| Outputs settled after en (ns)                  | 10     | 10      | 15     | 10      | 10     | at most 1000 (own row)       |
+| Supply current while oscillating (mA)          | 2.26   | 2.16    | 2.21   | 2.30    | 2.49   | at most 7 at tt              |
+| Supply current with en low (uA)                | 260    | 216     | 239    | 291     | 319    |                              |
+| Buffer's current with en low (uA)              | 22.9   | 20.4    | 18.8   | 28.2    | 27.0   | at most 40 (own row)         |
+| Least V_SD of the tail stack over the cycle (mV) | 571  | 371     | 487    | 595     | 785    | at least 150 (own row)       |
 | Least V_SD less V_dsat, Mtail (mV)             | 95     | 97      | 113    | 78      | 97     | at least 25 (own row)        |
-| Least V_SD less V_dsat, cascode (mV)           | 290    | 116     | 168    | 356     | 473    | at least 25 (own row)        |
+| Least V_SD less V_dsat, cascode (mV)           | 294    | 118     | 161    | 362     | 477    | at least 25 (own row)        |
 
-The supply current includes Mref's 100 uA. V_dsat is the device model's own figure (BSIM4 `vdsat`), read over the same cycles as V_SD, for the first Mtail unit and the first cascode unit of the extracted tail. With en low the buffer draws 19 to 28 uA, and the rest is Mref and the set band bits' hold resistors.
+The supply current includes Mref's 100 uA. V_dsat is the device model's own figure (BSIM4 `vdsat`), read over the same cycles as V_SD, for the first Mtail unit and the first cascode unit of the extracted tail. With en low the buffer draws 19 to 28 uA, most of it 12 uA a side through its feedback resistors, and the rest is Mref and the set band bits' hold resistors. The start-up run raises en from rest with no initial condition, so the coil's underpass on tn is the only asymmetry that starts the tank (section 6).
 
-Driven alone at 0.37 V a side, 5% under the smallest tank swing, the buffer gives at least 1584 mV peak differential and a duty cycle of 46.3 to 50.0% (schematic, bench `buffer`, worst at ss_cold).
+Driven alone at 0.37 V a side, 5% under the smallest tank swing, the buffer gives at least 1822 mV peak differential and a duty cycle of 47.3 to 52.3% (extracted, bench `buffer`, on its own extraction). Its three stages a side are 3/6 um, 3/6 um and 6/12 um, so outp runs in antiphase with tp, and with en low both outputs sit high.
 
 ### 4.4 Supply sensitivity
 
@@ -171,14 +172,14 @@ The table gives the static pushing over 1.71 to 1.89 V and the response to a 50 
 
 | Figure                                               | tt   | ss_cold | ss_hot | ff_cold | ff_hot | Limit                         |
 |------------------------------------------------------|------|---------|--------|---------|--------|-------------------------------|
-| Pushing, largest of the two supply steps (MHz/V)     | 4.4  | 2.5     | 4.4    | 3.9     | 3.2    | at most 20; stretch 8         |
-| Supply step, 20 to 60 ns after (MHz/V)               | 6.3  | 9.4     | 5.7    | 8.9     | 5.7    | stretch at most 20 (own row)  |
-| Supply step, peak of the first 20 ns (MHz/V)         | 67   | 78      | 46     | 94      | 58     |                               |
-| Tail alone, dI_tail/dvdd with top held (uA/V)        | 2.45 | 2.50    | 2.22   | 3.33    | 2.53   |                               |
-| Model, df/dI_tail (MHz/mA)                           | -135 | -141    | -78    | -171    | -132   |                               |
-| Model, pushing through the tail, their product (MHz/V) | -0.33 | -0.35 | -0.17  | -0.57   | -0.33  |                               |
+| Pushing, largest of the two supply steps (MHz/V)     | 6.0  | 4.2     | 6.0    | 5.3     | 4.3    | at most 20; stretch 8         |
+| Supply step, 20 to 60 ns after (MHz/V)               | 8.5  | 10.8    | 7.4    | 10.6    | 6.5    | stretch at most 20 (own row)  |
+| Supply step, peak of the first 20 ns (MHz/V)         | 67   | 73      | 38     | 87      | 57     |                               |
+| Tail alone, dI_tail/dvdd with top held (uA/V)        | 2.43 | 2.48    | 2.25   | 3.30    | 2.51   |                               |
+| Model, df/dI_tail (MHz/mA)                           | -126 | -132    | -65    | -162    | -125   |                               |
+| Model, pushing through the tail, their product (MHz/V) | -0.31 | -0.33 | -0.15  | -0.54   | -0.31  |                               |
 
-The cascode on Mtail's drain holds Mtail's V_SD fixed under vdd, so neither the static supply nor a step reaches the tail current. The last three rows come from the noise bench (model, `signoff sim signoff/ossra.toml noise --corner CORNER`): the tail alone with top held at the model's mean of top at 1.71 and 1.89 V, and the model solved at reference currents of 90 and 110 uA. Before the cascode the tail alone moved by 59 to 70 uA/V and the product read -7.1 MHz/V at tt and -8.8 MHz/V at ss_cold. What the pushing bench reads beyond the product comes from the rest of the IP on the supply (the buffer, the footer's drive and the band bits), and has the other sign. The model's own pushing from solves at 1.71 and 1.89 V reads 0.04 MHz/V at tt (model bench), because its block runs leave the buffer's supply out of the core. Every stretch row of supply sensitivity is met at every corner (doc/attempts/pushing.md and step.md record the attempts).
+The cascode on Mtail's drain holds Mtail's V_SD fixed under vdd, so neither the static supply nor a step reaches the tail current. The last three rows come from the noise bench (model, `signoff sim signoff/ossra.toml noise --corner CORNER`): the tail alone with top held at the model's mean of top at 1.71 and 1.89 V, and the model solved at reference currents of 90 and 110 uA. Before the cascode the tail alone moved by 59 to 70 uA/V and the product read -7.1 MHz/V at tt and -8.8 MHz/V at ss_cold. What the pushing bench reads beyond the product comes from the rest of the IP on the supply (the buffer, the footer's drive and the band bits), and has the other sign. The model's own pushing from solves at 1.71 and 1.89 V reads 2.5 MHz/V at tt (model bench). Every stretch row of supply sensitivity is met at every corner (doc/attempts/pushing.md and step.md record the attempts).
 
 ### 4.5 Phase-noise estimate
 
@@ -186,14 +187,14 @@ The table gives the estimate at 1 MHz offset with what it was made from (model, 
 
 | Figure                                   | tt     | ss_cold | ss_hot | ff_cold | ff_hot | Limit                        |
 |------------------------------------------|--------|---------|--------|---------|--------|------------------------------|
-| Frequency (MHz)                          | 2449.0 | 2442.9  | 2406.6 | 2466.6  | 2435.6 |                              |
-| Swing, peak differential (mV)            | 1121   | 1221    | 863    | 1344    | 1009   |                              |
-| R_p, differential (ohm)                  | 613    | 650     | 451    | 844     | 603    |                              |
-| Loaded Q                                 | 6.38   | 6.81    | 4.65   | 8.83    | 6.30   |                              |
-| Noise factor                             | 7.78   | 4.21    | 5.41   | 11.81   | 7.26   |                              |
-| Phase noise at 1 MHz (dBc/Hz)            | -116.3 | -121.2  | -113.4 | -118.6  | -114.7 | at most -110; stretch -117   |
+| Frequency (MHz)                          | 2448.8 | 2441.2  | 2403.0 | 2468.4  | 2437.6 |                              |
+| Swing, peak differential (mV)            | 1097   | 1197    | 833    | 1329    | 988    |                              |
+| R_p, differential (ohm)                  | 593    | 630     | 433    | 823     | 584    |                              |
+| Loaded Q                                 | 6.42   | 6.87    | 4.65   | 8.94    | 6.34   |                              |
+| Noise factor                             | 7.56   | 4.11    | 5.24   | 11.54   | 7.06   |                              |
+| Phase noise at 1 MHz (dBc/Hz)            | -116.5 | -121.3  | -113.4 | -118.8  | -114.9 | at most -110; stretch -117   |
 | Core power P (mW)                        | 2.41   | 2.28    | 2.31   | 2.51    | 2.54   |                              |
-| Figure of merit (dB)                     | 180.3  | 185.4   | 177.4  | 182.4   | 178.4  |                              |
+| Figure of merit (dB)                     | 180.4  | 185.5   | 177.4  | 182.7   | 178.6  |                              |
 
 The figure of merit is FoM = -L(1 MHz) + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW). P counts the core alone, vdd times the tail current and Mref's 100 uA in the model's settled point, and leaves out the buffer, which drives the divider. The stretch of -117 dBc/Hz is met at tt, ss_cold and ff_cold. ss_hot and ff_hot miss it, where the metals' temperature coefficients raise the coil's loss and the swing is smallest. doc/attempts/phase_noise.md records four attempts, and the best figure on the kept design is -113.4 dBc/Hz at ss_hot.
 
@@ -283,12 +284,12 @@ The cal bench solves the model for the eight codes at the hold level and at 0.3 
 |----------------------------------------|--------|---------|--------|---------|--------|-----------------------|
 | Hold level (V)                         | 1.116  | 1.059   | 1.061  | 1.171   | 1.173  |                       |
 | Channels failed                        | 0      | 0       | 0      | 0       | 0      | none                  |
-| Margin (MHz)                           | 19.4   | 12.9    | 21.5   | 13.8    | 14.5   | at least 5 (own row)  |
-| Model error at code 4 (MHz)            | +1.8   | +1.5    | +0.7   | +3.5    | +1.0   |                       |
-| Longest calibration (us)               | 50.38  | 50.38   | 50.38  | 50.38   | 50.38  | at most 60 (own row)  |
+| Margin (MHz)                           | 19.3   | 14.5    | 20.1   | 11.8    | 12.6   | at least 5 (own row)  |
+| Model error at code 4 (MHz)            | +2.4   | +1.6    | +1.6   | +3.7    | +1.9   |                       |
+| Longest calibration (us)               | 50.38  | 50.38   | 50.38  | 50.34   | 50.38  | at most 60 (own row)  |
 | Codes chosen over the band             | 5 to 2 | 5 to 3  | 4 to 2 | 6 to 3  | 4 to 1 |                       |
 
-The table comes from the cascoded tail, the met4 and met5 coil and the hardened logic. Against the logic without its split wait, the margins moved by up to 3 MHz (11.9 MHz at ss_cold before), because each calibration now takes a different time and so meets the divider at another phase, and channels near a tie between two codes can end on the other one. The share r = 0.62 gives the largest least margin over the five corners in `make hold-level` (model, r from 0.50 to 0.66 in steps of 0.02, 6 minutes on 4 workers), which ran on the 13-unit tail without the cascode and the met5 coil and was not rerun. That sweep takes the worse of the two codes wherever both count as right, so its margins lie under the cal bench's. It gives 8.4 MHz at ss_cold for r = 0.62, against 4.4 MHz at 0.60 and 7.6 MHz at 0.64 (ff_cold).
+The table comes from the assembled macro's blocks and wiring, the hardened logic and the coil refitted to the assembly. Against the core with estimated wiring, the margins moved by up to 2.7 MHz (19.4, 12.9, 21.5, 13.8 and 14.5 MHz before), because the bands moved with the coil and channels near a tie between two codes can end on the other one. The share r = 0.62 gives the largest least margin over the five corners in `make hold-level` (model, r from 0.50 to 0.66 in steps of 0.02, 6 minutes on 4 workers), which ran on the 13-unit tail without the cascode and the met5 coil and was not rerun. That sweep takes the worse of the two codes wherever both count as right, so its margins lie under the cal bench's. It gives 8.4 MHz at ss_cold for r = 0.62, against 4.4 MHz at 0.60 and 7.6 MHz at 0.64 (ff_cold).
 
 ### 5.5 vco_hold
 
@@ -328,7 +329,7 @@ The logic bench runs 213 cases in Icarus, a reset test among them, against a beh
 
 ### 5.7 Calibration on transistors
 
-Outside CI, `make cal-transistors CHANNEL=2457` ran the hardened ossra_cal in Icarus through ngspice's d_cosim on the whole circuit at tt, with the extracted core and vco_hold, the buffer's schematic and the coil's model. A divide-by-4 of outp is clk_div, and clk_ref runs at the channel over 4 (614.25 MHz), so that the windows and waits keep their periods and a calibration takes about 2.6 us. ossra_cal runs at wait_sel 0. vctrl carries 20 pF besides the IP's own and starts at 0.3 V. The run is one `signoff sim sweeps/cal_transistors.toml cal_transistors --corner tt -D channel=2457 -D periods=2000` and took 16.8 minutes of wall time on one core, beside a whole `signoff run signoff/ossra.toml`. The 2420 MHz channel was not rerun on this logic, and the second column gives the run of the earlier logic at 2457 MHz, made before the split wait, count_error, the cascoded tail and the met4 and met5 coil.
+Outside CI, `make cal-transistors CHANNEL=2457` ran the hardened ossra_cal in Icarus through ngspice's d_cosim on the whole circuit at tt, with the extracted blocks and vco_hold, the buffer's schematic, estimated wiring and the coil's model, before the macro was assembled. It was not rerun on the assembled macro. A divide-by-4 of outp is clk_div, and clk_ref runs at the channel over 4 (614.25 MHz), so that the windows and waits keep their periods and a calibration takes about 2.6 us. ossra_cal runs at wait_sel 0. vctrl carries 20 pF besides the IP's own and starts at 0.3 V. The run is one `signoff sim sweeps/cal_transistors.toml cal_transistors --corner tt -D channel=2457 -D periods=2000` and took 16.8 minutes of wall time on one core, beside a whole `signoff run signoff/ossra.toml`. The 2420 MHz channel was not rerun on this logic, and the second column gives the run of the earlier logic at 2457 MHz, made before the split wait, count_error, the cascoded tail and the met4 and met5 coil.
 
 | Figure                                       | 2457 MHz, this logic | 2457 MHz, earlier logic |
 |----------------------------------------------|----------------------|-------------------------|
@@ -350,43 +351,78 @@ The plot is made by `make cal-transistors CHANNEL=2457` (`doc/figures/cal_transi
 
 ## 6 Coil
 
-The coil is a square spiral on met4 and met5 joined by vias, sized by `python3 -m ossra.sizer` from `ossra/tank.toml` and written to `circuit/coil.sp` as a differential pi-model. The sizer offers the spiral on met5 alone and on the two layers in parallel, each with its own sheet resistance, thickness for the skin factor and oxide height, solves the GP for each, and keeps the one with the higher R_tank. The stack won with 640.3 ohm against 563.0 ohm. Its series resistance is the kit's met5 and met4 resistors in parallel over the spiral's length, lengthened by the skin-effect factor at the carrier, so the kit's resistor corners and each metal's temperature coefficient move it. With met4 in the spiral the underpass runs on met3.
+The coil is a square spiral on met4 and met5 joined by vias, sized by `python3 -m ossra.sizer` from `ossra/tank.toml` and written to `circuit/coil.sp` as a differential pi-model. The sizer offers the spiral on met5 alone and on the two layers in parallel, each with its own sheet resistance, thickness for the skin factor and oxide height, solves the GP for each, and keeps the one with the higher R_tank. The stack won with 622.6 ohm against 547.6 ohm. Its series resistance is the kit's met5 and met4 resistors in parallel over the spiral's length, lengthened by the skin-effect factor at the carrier, so the kit's resistor corners and each metal's temperature coefficient move it. With met4 in the spiral the underpass runs on met3. The underpass, a strip of the spiral's width from the inner end out past the outer turn, sits on tn alone, and its capacitance to the substrate is the kit's own extraction figure for met3 over field (12.37 aF/um2 and 40.99 aF/um of edge), 11.3 fF. It is the circuit's one stated asymmetry and starts the tank from rest. Cs already stands for the underpass's overlap with the turns and is kept apart from it.
 
 | Figure                               | Value                                         | Source                     |
 |--------------------------------------|-----------------------------------------------|----------------------------|
 | Stack                                | met4 and met5 in parallel, underpass on met3  | model (sizer)              |
 | Turns, width, spacing                | 4.25, 10 um, 2 um                             | model (sizer)              |
-| Outer and inner size                 | 241 um, 143 um                                | model (sizer)              |
-| Spiral length                        | 3264 um                                       | model (sizer)              |
-| Inductance, differential             | 6.006 nH (6.54 nH seen at 2.442 GHz)          | model (sizer); schematic, coil bench at tt |
-| Series resistance at 2.442 GHz       | 9.2 ohm tt, 5.7 to 13.7 ohm over the corners  | schematic, coil bench      |
-| Q at 2.442 GHz                       | 6.37 tt, 4.73 ss_hot to 8.75 ff_cold          | schematic, coil bench      |
-| Self-resonance                       | 9.27 GHz (7.95 GHz in the sizer)              | schematic, coil bench      |
-| R_tank, differential                 | 640.3 ohm (sizer), 642.2 ohm (netlist at tt)  | model (sizer)              |
-| Capacitance, differential            | 66.7 fF (Cs 39.6 fF, Cox 143.7 fF a port)     | model (sizer)              |
+| Outer and inner size                 | 236 um, 138 um                                | model (sizer)              |
+| Spiral length                        | 3179 um                                       | model (sizer)              |
+| Inductance, differential             | 5.782 nH (6.30 nH seen at 2.442 GHz)          | model (sizer); schematic, coil bench at tt |
+| Series resistance at 2.442 GHz       | 8.9 ohm tt, 5.5 to 13.3 ohm over the corners  | schematic, coil bench      |
+| Q at 2.442 GHz                       | 6.44 tt, 4.75 ss_hot to 8.91 ff_cold          | schematic, coil bench      |
+| Self-resonance                       | 9.24 GHz (7.97 GHz in the sizer)              | schematic, coil bench      |
+| R_tank, differential                 | 622.6 ohm (sizer), 624.5 ohm (netlist at tt)  | model (sizer)              |
+| Capacitance, differential            | 68.9 fF (Cs 39.6 fF, Cox 140.0 fF a port, underpass 11.3 fF on tn, a quarter of it across the tank) | model (sizer) |
 
-The sizer maximises the coil's R_tank at the carrier under the self-resonance bound and the tuning constraints of the inductor paper's section 7 (eqs. 17 and 19). The tank must reach from 2.27 to 2.66 GHz at tt, with the whole fixed capacitance of 0.80 pF a side and a tunable ratio of 2.8 from the bank and varactor runs. The plot shows the trade-off that it resolves: each point is the best R_tank for a required tuning range, and a wider range costs R_tank. The design sits at f_max/f_min = 1.17. At f_max/f_min = 1.30 the solver ends without an optimum for the stack, and that point is left out of the curve.
+The sizer maximises the coil's R_tank at the carrier under the self-resonance bound and the tuning constraints of the inductor paper's section 7 (eqs. 17 and 19). The tank must reach from 2.27 to 2.66 GHz at tt, with the whole fixed capacitance of 0.83 pF a side, refitted to the osc run on the assembled macro at tt, and a tunable ratio of 2.8 from the bank and varactor runs. The plot shows the trade-off that it resolves: each point is the best R_tank for a required tuning range, and a wider range costs R_tank. The design sits at f_max/f_min = 1.17. At f_max/f_min = 1.30 the solver ends without an optimum for the stack, and that point is left out of the curve.
 
 ![Optimal R_tank against tuning range from the sizer](figures/rtank_tuning.png)
 
 The plot is made by `make coil` (`python3 -m ossra.sizer --write circuit/coil.sp --plot`).
 
-## 7 Area
+## 7 Layout and abstracts
 
-The five core blocks are drawn by the Magic scripts in `layout/`. Each passes Magic's rules and the kit's KLayout deck with no error and matches its schematic in netgen. The areas are signoff's `CELL.area_um2` from `signoff run signoff/BLOCK.toml` (extracted, from the drawn layout). The buffer is not drawn, and the coil's area is its outer size squared from the sizer (model).
+The IP is one hard macro, `ossra_core`, which holds every block but the coil. Each of the six blocks is drawn by its own Magic script in `layout/` from the kit's device generators and signed off alone by its own configuration, and `layout/ossra_core.tcl` places the six as subcells and wires them. The tank blocks sit on one vertical axis under the coil pins, the pair nearest them, then the varactor, the bank and the buffer. The tank rails run on met5 from the pins to the top of the bank as one mirrored pair, and the buffer takes its inputs from the foot of the bank's own met4 rails. The tail is turned a quarter and sits left of the bank, with vco_hold on its right, and a vss ring outside a vdd ring closes the cell. Every block, and the assembly against `circuit/ossra_core.sp`, passes Magic's full rules and the kit's KLayout deck with no error and matches its schematic in netgen. The areas are signoff's `CELL.area_um2` from `signoff run signoff/BLOCK.toml` (extracted, from the drawn layout), and the coil's is its outer size squared from the sizer (model).
 
-| Block        | Area          | Source                                 |
-|--------------|---------------|----------------------------------------|
-| vco_pair     | 2240 um2      | `signoff run signoff/vco_pair.toml`    |
-| vco_varactor | 6927 um2      | `signoff run signoff/vco_varactor.toml`|
-| vco_bank     | 6412 um2      | `signoff run signoff/vco_bank.toml`    |
-| vco_tail     | 15178 um2     | `signoff run signoff/vco_tail.toml`    |
-| vco_hold     | 1205 um2      | `signoff run signoff/vco_hold.toml`    |
-| core         | 0.032 mm2     | sum of the five                        |
-| coil         | 0.058 mm2     | model (sizer), 241 um outer size       |
-| ossra_cal    | 8089 um2 of cells | routed, `signoff sim signoff/ossra.toml flow` |
+| Block        | Area          | Source                                  |
+|--------------|---------------|-----------------------------------------|
+| vco_pair     | 2240 um2      | `signoff run signoff/vco_pair.toml`     |
+| vco_varactor | 6927 um2      | `signoff run signoff/vco_varactor.toml` |
+| vco_bank     | 6412 um2      | `signoff run signoff/vco_bank.toml`     |
+| vco_tail     | 15178 um2     | `signoff run signoff/vco_tail.toml`     |
+| vco_hold     | 1205 um2      | `signoff run signoff/vco_hold.toml`     |
+| vco_buffer   | 1028 um2      | `signoff run signoff/vco_buffer.toml`   |
+| sum of the six | 32990 um2   |                                         |
+| ossra_core   | 69132 um2, 184.5 by 374.7 um | `signoff run signoff/ossra_core.toml` |
+| coil         | 0.056 mm2     | model (sizer), 236 um outer size        |
+| ossra_cal    | 30735 um2, 175.3 by 175.3 um, 8089 um2 of cells | routed, `make flow` |
+
+The assembled cell takes 2.1 times the sum of its blocks. Most of the rest is the channel that keeps the tank rails clear of the other blocks' metal and the tail's turned footprint beside the tall bank.
+
+### 7.1 ossra_core
+
+Magic writes the macro's LEF with the GDS (`build/layout/ossra_core.lef`), each pin on its own metal at the cell's edge and all other metal as obstruction. signoff's lef check passes on it. The cell is 184.5 by 374.7 um, with its origin at the lower left corner. The table gives the pins in the order of `circuit/ossra_core.sp`.
+
+| Pin        | Layer | Edge   | Direction, use  | Connects to                                   |
+|------------|-------|--------|-----------------|-----------------------------------------------|
+| vdd        | met3  | left   | inout, power    | the inner ring                                |
+| vss        | met4  | left   | inout, ground   | the outer ring                                |
+| en         | met2  | bottom | input, signal   | the pair's footer and the buffer's standby    |
+| hold       | met3  | right  | input, signal   | vco_hold                                      |
+| b0, b1, b2 | met3  | right  | input, signal   | the bank                                      |
+| vctrl      | met3  | right  | input, analog   | the varactor's gates and vco_hold's tap       |
+| iref       | met2  | left   | inout, analog   | the tail's reference, 100 uA sunk outside     |
+| outp, outn | met3  | bottom | output, signal  | the buffer                                    |
+| tp, tn     | met5  | top    | inout, analog   | the coil, 23.8 um apart centre to centre      |
+
+The coil's leads from tp and tn to the coil's ports lie outside the macro. `circuit/ossra_vco.sp` holds ossra_core, the coil and an estimate of 15 fF a side for those leads.
+
+### 7.2 ossra_cal
+
+The flow's abstract step writes ossra_cal's LEF and one Liberty timing model for each of the slow and fast corners (`make flow`, `build/flow/results/sky130hd/ossra_cal/base`), and the flow bench checks that each model has exactly the LEF's pins. The block is 175.3 by 175.3 um, with its supply on met5 straps.
+
+| Pins                                             | Layer | Edge  |
+|--------------------------------------------------|-------|-------|
+| clk_div, rst_n                                   | met3  | left  |
+| band[0], band_in[0]                              | met3  | right |
+| band[2:1], band_in[2:1], busy, done, out_of_range, count_error, hold, clk_ref, start, manual, wait_sel[1:0] | met2 | top |
+| VDD, VSS                                         | met5  | straps inside the block |
 
 The pictures below are made by `make layout-pictures` (`doc/figures/layout.py`, KLayout with the kit's layer colours) from the GDS files that `make layout` writes.
+
+![ossra_core, the assembled macro](figures/layout_ossra_core.png)
 
 | vco_pair | vco_varactor |
 |----------|--------------|
@@ -396,9 +432,9 @@ The pictures below are made by `make layout-pictures` (`doc/figures/layout.py`, 
 |----------|----------|
 | ![vco_bank](figures/layout_vco_bank.png) | ![vco_tail](figures/layout_vco_tail.png) |
 
-| vco_hold |
-|----------|
-| ![vco_hold](figures/layout_vco_hold.png) |
+| vco_hold | vco_buffer |
+|----------|------------|
+| ![vco_hold](figures/layout_vco_hold.png) | ![vco_buffer](figures/layout_vco_buffer.png) |
 
 ## 8 Operating point at ss_cold
 
@@ -410,15 +446,15 @@ Headroom binds at ss_cold and 1.71 V. The osc bench prints the DC operating poin
 | Tank common mode (V)            | 0.771 | 0.737   | 0.770  | 0.774   | 0.733  |
 | Tail stack V_SD (mV)            | 210   | 23.2    | 194    | 254     | 566    |
 | PMOS pair V_SD (V)              | 0.818 | 0.949   | 0.746  | 0.862   | 0.591  |
-| Supply current (mA)             | 1.80  | 0.59    | 1.70   | 2.08    | 2.60   |
+| Supply current (mA)             | 2.02  | 0.61    | 1.88   | 2.40    | 3.21   |
 
-At ss_cold the tail stack is in triode at this point, with 23 mV across it, and the core draws 0.59 mA. Once the swing builds, top falls, the stack keeps at least 370 mV of V_SD over the cycle, Mtail 97 mV and the cascode 116 mV over their V_dsat, and the supply current is 1.80 mA. The core starts in 7.87 ns. A run of the deck by hand, outside signoff, before the tail got its cascode, put the nmos pair and the pmos pair near subthreshold (V_DSAT 69 and 85 mV).
+At ss_cold the tail stack is in triode at this point, with 23 mV across it, and the IP draws 0.61 mA. Once the swing builds, top falls, the stack keeps at least 371 mV of V_SD over the cycle, Mtail 97 mV and the cascode 118 mV over their V_dsat, and the supply current is 2.16 mA. The core starts in 5.42 ns. A run of the deck by hand, outside signoff, before the tail got its cascode, put the nmos pair and the pmos pair near subthreshold (V_DSAT 69 and 85 mV).
 
 ## 9 Limits of this data
 
 - The stretch rows for pushing (8 MHz/V) and the supply step (20 MHz/V) are met at every corner. The stretch row for phase noise (-117 dBc/Hz) is missed at ss_hot and ff_hot (section 4.5). Stretch rows gate nothing.
-- The buffer is not drawn, and the coil and the wiring between blocks are estimates, so the whole-circuit figures are those of the extracted core with a schematic buffer. The extraction counts some capacitance twice (MIM plates under metal 4, shared varactor junctions), which puts the frequency lower than silicon's would be.
-- The corner crossings (ss with passives low, ff with passives high, ff hot at 1.71 V) and the mismatch samples at ss_hot ran once outside CI with `make crossings` on the cascoded tail and the met4 and met5 coil, and every row holds there on the extracted core (`doc/design_review.rst`, section 4). The model, noise, pushing and step benches were not run at the crossings.
+- The whole-circuit figures stand on the assembled macro's flat extraction, which holds capacitance only, so the few ohms of the tank rails and the other wires are left out. The coil is a lumped model and its leads an estimate. The extraction counts some capacitance twice (MIM plates under metal 4, shared varactor junctions), and the flat extraction gives the varactor's devices twice the diffusion of their own extraction (`doc/failures.md`, note 36), which puts the frequency lower than silicon's would be.
+- The corner crossings (ss with passives low, ff with passives high, ff hot at 1.71 V) and the mismatch samples at ss_hot ran once outside CI with `make crossings` on the assembled macro, and every row holds there on its extraction (`doc/design_review.rst`, section 4). The model, noise, pushing and step benches were not run at the crossings.
 - The phase-noise figures are estimates, as stated in section 1.
-- CI judges the calibration on the model and the RTL. Its run on transistors (section 5.7) covers one channel at tt with scaled clocks on this logic, once, outside CI, and the second channel was run only on the earlier logic and tail.
+- CI judges the calibration on the model and the RTL. Its run on transistors (section 5.7) covers one channel at tt with scaled clocks on this logic, once, outside CI, before the macro was assembled, and the second channel was run only on the earlier logic and tail.
 - `make hold-level`, which chose r = 0.62, ran on the tail without its cascode and the met5 coil and was not rerun.

@@ -139,3 +139,15 @@ The first activity check synchronised a single flop that toggled on each clk_div
 ## 34 Cal bench's reset without an edge
 
 With the activity count, every channel of the cal bench at tt ended with count_error in the first window (`signoff sim signoff/ossra.toml cal --corner tt`). The testbench held rst_n low from time zero by its declaration, so Icarus saw no falling edge, and since clk_div only starts after reset in that testbench, the clk_div side's flops were never reset and the Gray count stayed unknown. The testbench and the transistor run's wrapper now drive rst_n low from unknown at 1 ps. In silicon the flops' resets are level sensitive, and the logic bench's reset test, which starts from unknown, already passed.
+
+## 35 Drawn two-stage buffer off duty at ss_cold
+
+The first drawn buffer kept the schematic's two stages (2/4 um, then 6/12 um) and read a duty cycle of 37.6% at ss_cold on its extraction, against 40 to 60%, with the outputs reaching only 72% of vdd (`signoff sim` of the buffer bench on a configuration with the drawn buffer). The schematic had read 46.3%. At ss_cold the first gate sees about 0.3 V, so the first stage works as a linear amplifier, and with the wiring on mp its swing was too small to switch the second stage cleanly, so the duty cycle followed the difference between the two stages' trip points. Routing mp shorter moved it only from 34.9% to 37.6%. A first stage of 3/6 um alone gave 46.5% with the outputs at 91.5% of vdd. The buffer now has three stages a side: 3/6 um, the same device again, which trips where the first stage sits, and 6/12 um at the output. On its extraction the duty cycle reads 47.3 to 52.3% over the five corners.
+
+## 36 Flat extraction's diffusion areas
+
+The model's first reading of the assembly's wiring summed the capacitors on each net of the flat extraction less those of the leaves, 48.7 fF on tp. An AC run of the flat core against the same core built from its leaves read 66.0 fF (`python3 -m ossra.capcheck --wiring`, tt). The capacitors agree with the AC run on top, outp and outn, and the difference on tp and tn lies in the devices: the flat extraction gives the varactor's devices 29 um2 of diffusion on tp and tn, where the varactor's own extraction gives 15 um2, and it also doubles the tail's diffusion on top. The whole-circuit benches run on the flat extraction, so the model takes the assembly's load from the AC run, at its own corner, to agree with them. The capacitors' share alone is printed beside it.
+
+## 37 Assembly's wiring lowered the frequency
+
+The first assembly ran the tank rails on met5 from the coil pins down past the pair, varactor and bank to the buffer at the bottom, about 330 um. The rails' fringe to vss added 48.8 fF to tp and to tn, and with the flat extraction's diffusion (note 36) and the three-stage buffer code 4 at 0.9 V fell from 2447.2 to 2391.0 MHz at tt (`signoff sim signoff/ossra.toml osc --corner tt`), under the 2400 MHz of function_typical. The rails now end at the top of the bank, and the buffer takes its inputs from the foot of the bank's own met4 rails, which cut the rails' capacitors to 28.6 fF a node and put code 4 at 2407.0 MHz. The sizer's fixed load was then refitted from 0.80 to 0.83 pF a side, which gave a coil of 5.782 nH in place of 5.961 nH (6.006 nH before the underpass's term was added).
