@@ -59,6 +59,12 @@ def subcircuit(text, name, renamed, extra_ports=()):
     return ports, f".subckt {renamed} {' '.join(ports)}\n{body}.ends {renamed}\n"
 
 
+def check_biases(name, ports, biases):
+    missing = [port for port in ports if port not in biases]
+    if missing:
+        raise CapError(f"port {missing[0]} of {name} has no bias")
+
+
 def deck(models, netlists, biases, nodes, frequency=FREQUENCY):
     """An AC deck that drives each checked node of each netlist alone and prints its capacitance."""
     lines = ["* node capacitance of each netlist", *models]
@@ -66,15 +72,10 @@ def deck(models, netlists, biases, nodes, frequency=FREQUENCY):
     for label, (name, text) in netlists.items():
         ports, body = subcircuit(text, name, f"{name}_{label}", nodes)
         lines.append(body)
+        check_biases(name, ports, biases)
         for node in nodes:
             prefix = f"{label}_{node}"
-            for port in ports:
-                if port not in biases:
-                    raise CapError(f"port {port} of {name} has no bias")
-                level = biases[port]
-                ac = " ac 1" if port == node else ""
-                lines.append(f"v{prefix}_{port} {prefix}_{port} 0 dc {level}{ac}")
-            lines.append(f"x{prefix} {' '.join(f'{prefix}_{port}' for port in ports)} {name}_{label}")
+            lines += model.driven_instance(prefix, ports, biases, {node}, f"{name}_{label}")
             measures.append(prefix)
     lines += [".control", "set num_threads=1", f"ac lin 1 {frequency} {frequency}"]
     for prefix in measures:
@@ -92,13 +93,10 @@ def wiring_deck(models, core, leaves, instances, biases, nets, frequency=FREQUEN
     measures = []
     ports, body = subcircuit(core, "ossra_core", "ossra_core_flat", nets)
     lines.append(body)
+    check_biases("ossra_core", ports, biases)
     for net in nets:
         prefix = f"flat_{net}"
-        for port in ports:
-            if port not in biases:
-                raise CapError(f"port {port} of ossra_core has no bias")
-            lines.append(f"v{prefix}_{port} {prefix}_{port} 0 dc {biases[port]}{' ac 1' if port == net else ''}")
-        lines.append(f"x{prefix} {' '.join(f'{prefix}_{port}' for port in ports)} ossra_core_flat")
+        lines += model.driven_instance(prefix, ports, biases, {net}, "ossra_core_flat")
         measures.append((prefix, f"v{prefix}_{net}"))
     for leaf in sorted({leaf for leaf, _ in instances}):
         lines.append(subcircuit(leaves[leaf], leaf, f"{leaf}_leaf")[1])
@@ -108,9 +106,9 @@ def wiring_deck(models, core, leaves, instances, biases, nets, frequency=FREQUEN
             raise CapError(f"{leaf} has {len(ports)} ports where the core wires {len(connected)}")
         for net in sorted(set(connected) & set(nets)):
             prefix = f"leaf{index}_{net}"
-            for port, level in zip(ports, connected):
-                lines.append(f"v{prefix}_{port} {prefix}_{port} 0 dc {biases[level]}{' ac 1' if level == net else ''}")
-            lines.append(f"x{prefix} {' '.join(f'{prefix}_{port}' for port in ports)} {leaf}_leaf")
+            levels = {port: biases[level] for port, level in zip(ports, connected)}
+            driven = {port for port, level in zip(ports, connected) if level == net}
+            lines += model.driven_instance(prefix, ports, levels, driven, f"{leaf}_leaf")
             measures += [(f"{prefix}_{port}", f"v{prefix}_{port}") for port, level in zip(ports, connected) if level == net]
     lines += [".control", "set num_threads=1", f"ac lin 1 {frequency} {frequency}"]
     for number, (prefix, source) in enumerate(measures):

@@ -224,6 +224,12 @@ def exposed(body, name, nets):
     return "\n".join([f".subckt {name} {' '.join(ports + inner)}", *lines[1:-1], f".ends {name}"]), ports + inner
 
 
+def driven_instance(prefix, ports, levels, driven, subcircuit):
+    """A DC source on each port of one instance, named v{prefix}_{port}, with an AC drive on the driven ports."""
+    lines = [f"v{prefix}_{port} {prefix}_{port} 0 dc {levels[port]}{' ac 1' if port in driven else ''}" for port in ports]
+    return lines + [f"x{prefix} {' '.join(f'{prefix}_{port}' for port in ports)} {subcircuit}"]
+
+
 def wiring_deck(header, netlist, schematic=ROOT / "circuit/ossra_core.sp", biases=CORE_BIASES, nets=WIRED):
     """An AC deck that drives each wired net of the flat core and of the core built from its leaves alone."""
     flat, ports = exposed(read_subcircuit(Path(netlist).read_text(), "ossra_core"), "core_flat", nets)
@@ -236,9 +242,7 @@ def wiring_deck(header, netlist, schematic=ROOT / "circuit/ossra_core.sp", biase
     lines = ["* wiring of the assembly", f'.include "{header}"', f'.include "{netlist}"', flat, leaves]
     for variant in ("flat", "leaves"):
         for net in nets:
-            prefix = f"{variant}_{net}"
-            lines += [f"v{prefix}_{port} {prefix}_{port} 0 dc {biases[port]}{' ac 1' if port == net else ''}" for port in ports]
-            lines.append(f"x{prefix} {' '.join(f'{prefix}_{port}' for port in ports)} core_{variant}")
+            lines += driven_instance(f"{variant}_{net}", ports, {port: biases[port] for port in ports}, {net}, f"core_{variant}")
     lines += [".control", "set num_threads=1", f"ac lin 1 {WIRING_FREQUENCY} {WIRING_FREQUENCY}"]
     for variant in ("flat", "leaves"):
         for net in nets:
