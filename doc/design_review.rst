@@ -176,7 +176,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - moderate
      - Merged netlists (case 24), bands in parallel workers with one preset for each control voltage, each block timed as it landed.
      - CI prints each bench's wall time and the run's CPU time
-     - section 3
+     - 969 s and 88.9 CPU-minutes on 8 cores against 30 minutes and 120 (section 3)
    * - 27
      - The buffer's levels and duty cycle had no printed figure, so pulses at ss_hot would still pass CI.
      - moderate
@@ -307,6 +307,8 @@ The merged netlists and Magic's give the same frequency in that run (2439.584 MH
 With the cascoded tail (126 pfet fingers extracted, 11 devices after the merge) and the calibration's benches, the whole ``.ci/run`` on a clean clone took 953 s and 96.2 CPU-minutes on 8 cores. The longest bench points were bands at ss_cold (201 s), osc (186 to 201 s a corner), pushing at ss_cold and ff_cold (172 and 173 s, with the gate settled to 0.05 mV in up to four runs a supply) and the flow (236 s). With the hardened calibration, its two new logic faults and vco_hold drawn with its own configuration, it took 971 s and 90.0 CPU-minutes (87.8 user, 2.2 system). The flow took 192 s and the logic bench 9 s.
 
 On the assembled macro, one whole osc run at tt, run alone on an otherwise idle machine with ``signoff sim signoff/ossra.toml osc --corner tt``, took 64.8 s on the flat extraction (83 devices after the merge, 409 wiring capacitors) against 77.3 s on the blocks' own extractions with no wiring between them, a ratio of 0.84, so the whole-circuit runs cost no more than before. The two runs read 2446.5 and 2485.4 MHz.
+
+With the buffer drawn, the macro assembled and its extraction, capacitance check and wiring run, ossra_cal's abstract step and the two new configurations (``ossra_core.toml`` with DRC, LVS, LEF and its short deck, 76 s of spec and about 2 minutes in all; ``vco_buffer.toml``), the whole ``.ci/run`` on a clean clone took 969 s and 88.9 CPU-minutes (86.6 user, 2.2 system) on 8 cores. The longest bench points were the flow (191 s), osc (163 to 179 s a corner) and the model (111 s). Nothing had to be cut to make room.
 
 4 Corner crossings
 ==================

@@ -10,7 +10,7 @@ import zlib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-BLOCKS = ("vco_pair", "vco_varactor", "vco_bank", "vco_tail")
+BLOCKS = ("vco_pair", "vco_varactor", "vco_bank", "vco_tail", "vco_buffer", "vco_hold", "ossra_core")
 
 LONG_SIDE = 800
 MAX_BYTES = 250_000
