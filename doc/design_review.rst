@@ -558,7 +558,7 @@ A run of the landed calibration on cases outside its benches added cases 40 to 4
 8 Review of the hard macro
 ==========================
 
-A reading of the plan for the hard macro, with the specification and the whole plan, added cases 45 to 48. Unless a row names another run, results come from ``signoff run signoff/ossra.toml`` on the assembled macro, whose flat extraction every whole-circuit bench now runs on, at the worst of the five corners.
+A reading of the plan for the hard macro, with the specification and the whole plan, added cases 45 to 48, and a reading of the datasheet case 49. Unless a row names another run, results come from ``signoff run signoff/ossra.toml`` on the assembled macro, whose flat extraction every whole-circuit bench now runs on, at the worst of the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -594,3 +594,9 @@ A reading of the plan for the hard macro, with the specification and the whole p
      - The fault moved to ``signoff/vco_buffer.toml``, where the patched schematic no longer matches the drawn buffer, so LVS fails. The buffer gained a row of its own on its supply current with en low.
      - ``signoff run signoff/vco_buffer.toml``, faults; ``buffer_standby``
      - LVS fails on the patched copy ("port en lacks 2 nfet_01v8 gate"); 28.2 uA at ff_cold against at most 40
+   * - 49
+     - The datasheet omitted the iref sink's compliance and output resistance, and when to recalibrate.
+     - moderate
+     - Datasheet sections 2, 4.4 and 5.1 give them.
+     - tail bench; datasheet 4.1, 5.4
+     - 0.38 V over vss at ss_cold; 135 kOhm; about 40 C

@@ -1,6 +1,6 @@
 # Ossra
 
-Ossra is a 2.4 GHz LC VCO hard IP on SKY130 for an industrial wireless sensor-node chip. It covers the 2400 to 2483.5 MHz ISM band with a 3-bit band code and a 0.3 to 1.5 V control voltage, runs from a 1.71 to 1.89 V supply that it shares with logic, and is built from the kit's devices and simulated in ngspice. The core is a complementary cross-coupled pair with inversion-mode nfet varactors, a binary MIM band bank and a long-channel PMOS tail mirror with a cascode on its drain and a 1 MHz gate filter. The cascode holds the mirror's V_SD fixed under the shared supply, so neither a static supply change nor a supply step reaches the tail current. A differential inverter buffer drives the divider input. The tank coil is sized by the project's own geometric-programming sizer from the square-spiral model of *Optimization of Inductor Circuits via Geometric Programming* and enters the circuit as a lumped pi-model. The sizer chose the spiral on met4 joined under met5 over met5 alone, for its higher R_tank.
+Ossra is a 2.4 GHz LC VCO hard IP on SKY130 for an industrial wireless sensor-node chip. It covers the 2400 to 2483.5 MHz ISM band with a 3-bit band code and a 0.3 to 1.5 V control voltage, runs from a 1.71 to 1.89 V supply that it shares with logic, and is built from the kit's devices and simulated in ngspice. The core is a complementary cross-coupled pair with inversion-mode nfet varactors, a binary MIM band bank and a long-channel PMOS tail mirror with a cascode on its drain and a 1 MHz gate filter. The cascode holds the mirror's V_SD fixed under the shared supply, so with an ideal sink on iref neither a static supply change nor a supply step reaches the tail current. A differential inverter buffer drives the divider input. The tank coil is sized by the project's own geometric-programming sizer from the square-spiral model of *Optimization of Inductor Circuits via Geometric Programming* and enters the circuit as a lumped pi-model. The sizer chose the spiral on met4 joined under met5 over met5 alone, for its higher R_tank.
 
 A digital band-select calibration, `ossra_cal`, brings the band up on its own. It is synthesisable SystemVerilog, routed through the kit's stock OpenROAD flow, and runs from the PLL's reference clock and divider output. While it searches, `vco_hold` ties vctrl to 0.62 of vdd through a resistor divider, and the logic counts the divider's edges against the reference in windows of 128 and then 512 reference periods, so that it keeps the code nearest the channel. A count that cannot be trusted, from a divider that went missing or two long counts that do not bracket the channel, ends the calibration with `count_error` and the band on its last calibrated code. At 32 MHz a calibration takes at most 50.6 us with the shortest hold wait, and `wait_sel` lengthens the wait before the long windows for faster references and larger loop filters.
 
@@ -127,7 +127,7 @@ The top subcircuit `ossra_vco` in `circuit/ossra_vco.sp` has these ports, in thi
 | hold       | input           | 0 or vdd               | high ties vctrl to 0.62 of vdd through vco_hold; low releases it |
 | b0, b1, b2 | input           | 0 or vdd               | band code, b2 the most significant; a set bit lowers frequency  |
 | vctrl      | input           | 0.3 to 1.5 V           | varactor gates; frequency falls as vctrl rises; 9.9 pF to vss   |
-| iref       | current output  | 100 uA, sunk outside   | reference current drawn out of the IP; flows also in standby; the pin sits about 1.2 V under vdd (1.08 V of Mref and 120 mV of the cascode bias, tail bench at tt) and is the cascode gates |
+| iref       | current output  | 100 uA, sunk outside   | reference current drawn out of the IP; flows also in standby; the pin is the cascode gates and follows vdd, 0.38 V above vss at ss_cold and 0.60 V at tt (extracted, tail bench); the sink must stay saturated down to 0.38 V and have an output resistance of at least 135 kOhm (datasheet, sections 2 and 4.4) |
 | outp, outn | output          | 0 to vdd               | buffered differential output                                    |
 
 The calibration logic `ossra_cal` in `rtl/ossra_cal.sv` has these ports. The datasheet (section 5) gives its operation and timing in full.

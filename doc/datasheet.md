@@ -55,7 +55,7 @@ The top subcircuit `ossra_vco` in `circuit/ossra_vco.sp` has the ports below, in
 | hold       | input          | 0 or vdd             | high ties vctrl to 0.62 of vdd through vco_hold; low releases it; the PLL's charge pump must be off while it is high |
 | b0, b1, b2 | input          | 0 or vdd             | band code, b2 the most significant; a set bit lowers frequency |
 | vctrl      | input          | 0.3 to 1.5 V         | varactor gates; frequency falls as vctrl rises; 9.9 pF to vss; vco_hold's tap sits on it |
-| iref       | current output | 100 uA, sunk outside | reference current drawn out of the IP; flows also in standby; the pin sits about 1.2 V under vdd (tail bench at tt) and is the cascode gates, so the sink needs its compliance there |
+| iref       | current output | 100 uA, sunk outside | reference current drawn out of the IP; flows also in standby; the pin is the cascode gates, Mref's V_SG and the cascode bias under vdd, so it follows vdd: 0.60 (tt), 0.38 (ss_cold), 0.60 (ss_hot), 0.61 (ff_cold) and 0.84 V (ff_hot) above vss (extracted, tail bench); the sink must stay saturated down to 0.38 V and have an output resistance of at least 135 kOhm (section 4.4) |
 | outp, outn | output         | 0 to vdd             | buffered differential output                                   |
 
 ## 3 Operating conditions
@@ -168,7 +168,7 @@ Driven alone at 0.37 V a side, 5% under the smallest tank swing, the buffer give
 
 ### 4.4 Supply sensitivity
 
-The table gives the static pushing over 1.71 to 1.89 V and the response to a 50 mV supply step, both at code 4 and 0.9 V (extracted, benches pushing and step), with the model's pushing at tt beside them.
+The table gives the static pushing over 1.71 to 1.89 V and the response to a 50 mV supply step, both at code 4 and 0.9 V with an ideal 100 uA sink on iref (extracted, benches pushing and step), with the model's pushing at tt beside them.
 
 | Figure                                               | tt   | ss_cold | ss_hot | ff_cold | ff_hot | Limit                         |
 |------------------------------------------------------|------|---------|--------|---------|--------|-------------------------------|
@@ -179,7 +179,7 @@ The table gives the static pushing over 1.71 to 1.89 V and the response to a 50 
 | Model, df/dI_tail (MHz/mA)                           | -126 | -132    | -65    | -162    | -125   |                               |
 | Model, pushing through the tail, their product (MHz/V) | -0.31 | -0.33 | -0.15  | -0.54   | -0.31  |                               |
 
-The cascode on Mtail's drain holds Mtail's V_SD fixed under vdd, so neither the static supply nor a step reaches the tail current. The last three rows come from the noise bench (model, `signoff sim signoff/ossra.toml noise --corner CORNER`): the tail alone with top held at the model's mean of top at 1.71 and 1.89 V, and the model solved at reference currents of 90 and 110 uA. Before the cascode the tail alone moved by 59 to 70 uA/V and the product read -7.1 MHz/V at tt and -8.8 MHz/V at ss_cold. What the pushing bench reads beyond the product comes from the rest of the IP on the supply (the buffer, the footer's drive and the band bits), and has the other sign. The model's own pushing from solves at 1.71 and 1.89 V reads 2.5 MHz/V at tt (model bench). Every stretch row of supply sensitivity is met at every corner (doc/attempts/pushing.md and step.md record the attempts).
+The cascode on Mtail's drain holds Mtail's V_SD fixed under vdd, so with an ideal sink on iref neither the static supply nor a step reaches the tail current. The last three rows come from the noise bench (model, `signoff sim signoff/ossra.toml noise --corner CORNER`): the tail alone with top held at the model's mean of top at 1.71 and 1.89 V, and the model solved at reference currents of 90 and 110 uA. Before the cascode the tail alone moved by 59 to 70 uA/V and the product read -7.1 MHz/V at tt and -8.8 MHz/V at ss_cold. What the pushing bench reads beyond the product comes from the rest of the IP on the supply (the buffer, the footer's drive and the band bits), and has the same sign: at every corner the frequency falls as vdd rises in the pushing bench's three runs. The iref pin follows vdd (section 2), so a sink's output conductance turns a supply change into a change of reference current, which the mirror passes to the tail. Each uA/V of it adds about the mirror's ratio (12.25 to 12.48, the tail bench's tail current over 100 uA) times |df/dI_tail| to the pushing, 0.81 (ss_hot) to 1.98 MHz/V (ff_cold), and at ff_cold 7.4 uA/V (135 kOhm) takes it to 20 MHz/V. The model's own pushing from solves at 1.71 and 1.89 V reads 2.5 MHz/V at tt (model bench). Every stretch row of supply sensitivity is met at every corner (doc/attempts/pushing.md and step.md record the attempts).
 
 ### 4.5 Phase-noise estimate
 
@@ -207,6 +207,8 @@ The plot is made by `make plots` (`doc/figures/phase_noise.py`) from the noise b
 ### 5.1 Operation
 
 The PLL sets its divider to the channel's ratio N, integer or fractional, and then raises `start`. `ossra_cal` raises `hold`, which ties vctrl to 0.62 of vdd through `vco_hold`. It then counts the divider's edges C in windows of M reference periods. C above M means that the VCO runs above the channel, and a set bit lowers the frequency. Three windows of M = 128 find the code c by successive approximation from b2, so that c lies above the channel and c + 1 below it at the hold level. Windows of M = 512 then keep whichever of c and c + 1 gives the smaller |C - M|, and a tie keeps c. A channel beyond code 0 or code 7 keeps that end code and raises `out_of_range`. `hold` then falls, `done` rises and the PLL closes its loop from the hold level. With `manual` high the band follows `band_in` at once and no calibration runs.
+
+A calibrated code holds its channel only near the die temperature at which it was found. The bands move by about 0.26 MHz per degree (code 4 at 0.9 V from ss_cold to ss_hot, section 4.1) against a least margin of 11.8 MHz (section 5.4), so the calibration must be run again once the die temperature has moved by more than about 40 C.
 
 The short windows tolerate a few MHz of error, because a decision can only go wrong for a code that close to the channel, and the long windows then still compare that code with its neighbour. They start after a coarse wait and overlap vctrl's settling. The first long window waits until vctrl has settled, HOLD_WAIT reference periods after `hold` rose, and `wait_sel` multiplies that wait by 1, 2, 4 or 8 for faster references and larger loop filters. With a longer wait the short windows start later too, so that they end about when the long wait does, and the calibration takes no longer for it.
 

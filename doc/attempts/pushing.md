@@ -18,4 +18,4 @@ The supply step's third attempt (`doc/attempts/step.md`) cut the tail to 13 unit
 
 Both supply paths pass through the tail current, so the tail got a cascode: 13 pfets of 320/0.5 um between Mtail's drain (`mid`) and `top`, each with its n-well on its own source, and their gates on the reference branch 120 mV under Mref's gate through a 1.2 kOhm res_high_po (plan section 10). Mtail then sits at a fixed V_SD of about 200 mV under vdd, and the tail alone moves by 2.2 to 3.3 uA/V with top held, against 59 to 70 uA/V before (noise bench, tail block run at 1.71 and 1.89 V). On the schematic tail with the met5 coil, pushing first read 17.8 MHz/V at ss_cold, which was the tail gate still settling in the window (failure note 28). With the gate settled to 0.05 mV it reads 1.9 (tt), 0.57 (ss_cold) and 1.3 MHz/V (ff_cold).
 
-On the extracted core with the drawn cascode and the coil that the sizer then chose on met4 and met5, refitted at 0.80 pF (`signoff run signoff/ossra.toml`), pushing reads 4.4 (tt), 2.5 (ss_cold), 4.4 (ss_hot), 3.9 (ff_cold) and 3.2 MHz/V (ff_hot). The model's product of dI_tail/dvdd and df/dI_tail is -0.17 to -0.57 MHz/V at the same corners, so what is left comes from the rest of the IP on the supply (the buffer, the footer's and the band bits' drive), which has the other sign. The stretch row of 8 MHz/V is met at every corner.
+On the extracted core with the drawn cascode and the coil that the sizer then chose on met4 and met5, refitted at 0.80 pF (`signoff run signoff/ossra.toml`), pushing reads 4.4 (tt), 2.5 (ss_cold), 4.4 (ss_hot), 3.9 (ff_cold) and 3.2 MHz/V (ff_hot). The model's product of dI_tail/dvdd and df/dI_tail is -0.17 to -0.57 MHz/V at the same corners, so what is left comes from the rest of the IP on the supply (the buffer, the footer's and the band bits' drive). On the assembled macro the pushing bench's runs show the frequency falling as vdd rises at every corner, so that rest has the product's sign. The stretch row of 8 MHz/V is met at every corner.
